@@ -1,0 +1,50 @@
+# Sultrio: one target per bench at the typical corner, the centring generator, tests and sign-off
+SIGNOFF ?= signoff
+CONFIG := signoff/sultrio.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+BENCHES := tx sense bias_loop startup lock_range
+
+.PHONY: all test signoff centring centring-check $(BENCHES) lock lock-plots plots clean
+
+all: test
+
+# SAMPLES=8 adds the mismatch samples of the spur rows
+SAMPLES ?= 0
+$(BENCHES):
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
+
+# one point of the lock sweep; FIN=310e6 PHASE=120 for another
+FIN ?= 300e6
+PHASE ?= 0
+lock:
+	$(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --at fin=$(FIN) --at inj_phase=$(PHASE)
+
+# the three start phases at 300 MHz, kept for the datasheet plot
+lock-plots:
+	for phase in 0 120 240; do \
+	    $(SIGNOFF) sim $(CONFIG) lock --corner tt --out build/plots/lock_$$phase \
+	        --at fin=300e6 --at inj_phase=$$phase || exit 1; \
+	    cp $$(find build/plots/lock_$$phase -name lock.dat | head -n 1) build/plots/lock_$$phase.dat; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+centring:
+	$(PYTHON) benches/centring.py
+
+# the committed centring values must equal a fresh run of the generator
+centring-check:
+	$(PYTHON) benches/centring.py --output build/centring/vctrl.spice
+	diff -u benches/vctrl.spice build/centring/vctrl.spice
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+plots:
+	$(PYTHON) -m sultrio.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+"""Figures of the lock bench: output phase error 100 ns after injection starts."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from sultrio import measure
+from sultrio.waveform import read_wrdata
+
+T_RUN = 40e-9
+SETTLE = 100e-9
+FINAL_SPAN = 20e-9
+LIMIT_DEG = 10.0
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    fin = float(os.environ["SIGNOFF_FIN"])
+    inj_phase = float(os.environ["SIGNOFF_INJ_PHASE"])
+    t_inj = T_RUN + inj_phase / 360 / fin
+
+    w = read_wrdata(os.path.join(run, "lock.dat"))
+    t = w["time"]
+    out = w["v(load)"]
+
+    # free-running carrier over the last 15 ns before injection
+    free = measure.frequency(t, out, 0.0, t_inj - 15e-9, t_inj)
+    print(f"free_mhz = {free / 3e6:.3f}")
+
+    times, phases = measure.phase_track_deg(t, out, 3 * fin, t_inj, 0.0, t_inj, t[-1])
+    figures = measure.lock_figures(times, phases, t_inj, SETTLE, LIMIT_DEG, FINAL_SPAN)
+    print(f"phase_error_deg = {figures['phase_error_deg']:.3f}")
+    print(f"settle_ns = {figures['settle_ns']:.2f}")
+
+
+if __name__ == "__main__":
+    main()

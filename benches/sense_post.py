@@ -1,0 +1,85 @@
+"""Figures of the sense bench: branch on-resistance through the sense path and directly."""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from sultrio import measure
+from sultrio.waveform import read_wrdata
+
+FIRST_STATE = 10e-9
+STATE = 20e-9
+SAMPLE = 18e-9
+
+# state, A B C, branch, pull-up, gates of the branch (the core's inverted phases)
+STATES = [
+    ((1, 0, 1), "pu1", True, ("ab", "cb")),
+    ((1, 0, 0), "pd1", False, ("bb", "cb")),
+    ((1, 1, 0), "pu2", True, ("ab", "bb")),
+    ((0, 1, 0), "pd2", False, ("ab", "cb")),
+    ((0, 1, 1), "pu3", True, ("bb", "cb")),
+    ((0, 0, 1), "pd3", False, ("ab", "bb")),
+]
+
+
+def branches_on(gates, vdd):
+    """Branches whose two gates are both on, from the gate voltages."""
+    on = set()
+    for _, branch, pull_up, pair in STATES:
+        levels = [gates[name] for name in pair]
+        if pull_up and all(v < vdd / 2 for v in levels):
+            on.add(branch)
+        if not pull_up and all(v > vdd / 2 for v in levels):
+            on.add(branch)
+    return on
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w = read_wrdata(os.path.join(run, "sense.dat"))
+    t = w["time"]
+
+    def at(name, time):
+        return float(np.interp(time, t, w[name]))
+
+    errors = {}
+    wrong = 0
+    for k, (_, branch, pull_up, _) in enumerate(STATES):
+        ts = FIRST_STATE + k * STATE + SAMPLE
+        current = abs(at("i(vammeter)", ts))
+        rail = at("v(vddpa)", ts) if pull_up else 0.0
+        mid = at(f"v(xtx.xcore.mid_{branch})", ts)
+        drn = at("v(xtx.drn)", ts)
+        sns_mid = at("v(sns_mid)", ts)
+        sns_drn = at("v(sns_drn)", ts)
+        gates = {name: at(f"v(xtx.xcore.{name})", ts) for name in ("ab", "bb", "cb")}
+
+        if branches_on(gates, vdd) != {branch}:
+            wrong += 1
+
+        # device at the rail, device at the drain, and the whole branch
+        direct = {
+            "rail": measure.on_resistance(rail, mid, current) if pull_up else measure.on_resistance(mid, rail, current),
+            "drain": measure.on_resistance(mid, drn, current) if pull_up else measure.on_resistance(drn, mid, current),
+            "branch": measure.on_resistance(rail, drn, current) if pull_up else measure.on_resistance(drn, rail, current),
+        }
+        sensed = {
+            "rail": measure.on_resistance(rail, sns_mid, current) if pull_up else measure.on_resistance(sns_mid, rail, current),
+            "drain": measure.on_resistance(sns_mid, sns_drn, current) if pull_up else measure.on_resistance(sns_drn, sns_mid, current),
+            "branch": measure.on_resistance(rail, sns_drn, current) if pull_up else measure.on_resistance(sns_drn, rail, current),
+        }
+        print(f"ron_{branch}_sensed_ohm = {sensed['branch']:.4f}")
+        print(f"ron_{branch}_direct_ohm = {direct['branch']:.4f}")
+        for part in direct:
+            errors[f"{branch}_{part}"] = measure.error_pct(sensed[part], direct[part])
+
+    key, worst = measure.worst_abs(errors)
+    print(f"ron_error_pct = {abs(worst):.3f}")
+    print(f"wrong_branch_states = {wrong}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,20 @@
+* sultrio_tx
+.subckt sultrio_tx refclk vctrl ring_en force_en force2 force1 force0
++ sel6 sel5 sel4 sel3 sel2 sel1 sel0 rfout sns_mid sns_drn vddpa vddd vdda vss
+
+xinbuf refclk inj inj_b vdda vss sultrio_inbuf
+xring inj inj_b vctrl ring_en ap an bp bn cp cn vdda vss sultrio_ring
+
+* phase buffers, one per ring stage
+xpba ap an pha vddd vss sultrio_phase_buffer
+xpbb bp bn phb vddd vss sultrio_phase_buffer
+xpbc cp cn phc vddd vss sultrio_phase_buffer
+
+* drivers, force[2:0] = {A, B, C}
+xdrva pha force2 force_en a vddd vss sultrio_driver
+xdrvb phb force1 force_en b vddd vss sultrio_driver
+xdrvc phc force0 force_en c vddd vss sultrio_driver
+
+xcore a b c drn sel6 sel5 sel4 sel3 sel2 sel1 sel0 sns_mid sns_drn vddpa vddd vss sultrio_core
+xlmatch drn rfout vss sultrio_lmatch
+.ends

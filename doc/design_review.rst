@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit design. Both reviews worked concrete
+cases by hand and ran no simulation. The tables below keep each finding, how
+bad it was, what we changed, and the row or run of this project that now
+covers it. Figures quoted here come from the reviews' arithmetic, not from our
+simulations.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 3 ps one-sigma delay error in each ring stage, phase buffer and
+       driver chain and 0.5% frequency spread, the worst of 8 mismatch samples
+       puts the fi spur above -30 dBc for about one seed in six. The old budget
+       also left out the duty-cycle term and used too small a load factor.
+     - blocks spur_fi
+     - 2 ps delay and 2 ps duty sigma per block, 0.25% frequency sigma. The
+       spur is computed from the Fourier series of the majority waveform with
+       the duty term.
+     - spur_fi and spur_2fi rows (8 samples at tt); skew and duty figures of
+       the tx bench
+   * - 2
+     - Dummy pairs with their tails off leave stage 1's loads carrying 8 to
+       16% more current, so stage 1 is slower and every die gets about 9.5 ps
+       of skew.
+     - degrades spur margin
+     - The dummy pairs in stages 2 and 3 carry the same tail current as the
+       injection pair, with both gates at one DC level.
+     - skew figures of the nominal tx run at tt
+   * - 3
+     - Unstated phase order and driver polarity: a straight-wired ring puts C
+       at 60 degrees and the stage outputs 305 MHz; inverted driver labels
+       turn on the wrong branch in test state 1.
+     - blocks tripling and ron
+     - Phase angles fixed (A 0, B 120, C 240 degrees), drivers keep polarity,
+       the core's final inverters make the inverted phases.
+     - tripled_typical and tripled rows; sense_branch row
+   * - 4
+     - Injection starting at one fixed time tests one accidental start phase,
+       and starting before the ring runs tests only the easy case.
+     - false pass of lock
+     - Injection starts after the ring runs at the slowest corner, from three
+       start phases 120 degrees apart.
+     - lock row at 300 and 310 MHz, three start phases, four corners
+   * - 5
+     - ss_hot with the MIM at its high value helps output power and hides a
+       miss (10.9 against 10.5 dBm).
+     - hides a pout miss
+     - ss_hot takes res and cap low, the cold corners take them high.
+     - pout and se rows at ss_hot
+   * - 6
+     - The sense bench at a 1 MHz tester clock on the whole top level runs for
+       about 7 us of simulated time, far past CI's budget.
+     - blocks CI
+     - TCK is specified up to 50 MHz and the sense bench uses 20 ns a state,
+       reversing the forced current at each state.
+     - sense bench run time in the sign-off report
+   * - 7
+     - On-resistance at ss_hot is 1.45 to 1.6 times that at tt, so a 5 ohm
+       branch gives about 10.3 dBm there before any metal.
+     - degrades pout margin
+     - Branches sized for about 4.7 ohm at tt (7 ohm at ss_hot).
+     - pout row at ss_hot; on-resistance figures of the sense bench
+   * - 8
+     - 5 ohm branches need about 13 pF of stage gates, so gates and drivers
+       take 23 to 25 mW, not 20 mW.
+     - minor
+     - Supply budget 70 mW and efficiency 24% at tt, 20% worst.
+     - pdc and se rows
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Output power and efficiency are bound on the extracted core, but the
+       tx bench simulates the schematic core, so 0.5 dB of layout loss at
+       ss_hot would pass unseen.
+     - hides a pout miss
+     - Not built yet. The drawn core, its configuration of kind analog with
+       DRC, LVS and extraction, and a tx bench on the extracted netlist stand
+       in the pending list. Until then every pout and se figure is labelled
+       as from the schematic.
+     - pending item drawn_core
+   * - 2
+     - With force[2:0] wired in the wrong order, four of six test states turn
+       on a branch of the right type but not the named one, and the drain
+       reading still matches. Swapped sel bits pass the same way.
+     - false pass of ron
+     - force[2:0] is {A, B, C} and sel[k-1] selects the middle node of test
+       state k's branch (sel6 the drain). The sense bench compares the rail
+       device, the drain device and the whole branch through SNS_MID and
+       SNS_DRN with the named branch's own nodes, and counts states in which
+       the branch turned on is not the named one.
+     - ron row; sense_branch row
+   * - 3
+     - At a 3% lock range a start near the unstable phase misses 100 ns, and
+       three starts 120 degrees apart can all miss that window.
+     - false pass of lock
+     - A lock_range bench injects 4 to 12% either side of 305 MHz at every
+       corner and the row fails below 6%.
+     - lock_range row

@@ -1,0 +1,1 @@
+"""Measurements and post-processing for the Sultrio transmitter benches."""

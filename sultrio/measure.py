@@ -1,0 +1,346 @@
+"""Figures taken from transient records: tones, power, edges, skew and lock."""
+
+import math
+
+import numpy as np
+
+from .waveform import check_signal, check_time, check_window, window
+
+
+def wrap(x, period):
+    """Wrap x into (-period/2, period/2]."""
+    return x - period * np.ceil(x / period - 0.5)
+
+
+def _finite(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite ({value!r})")
+    return value
+
+
+def _positive(name, value):
+    value = _finite(name, value)
+    if value <= 0:
+        raise ValueError(f"{name} must be positive, got {value!r}")
+    return value
+
+
+def _check_whole_periods(f, t0, t1):
+    cycles = (t1 - t0) * f
+    whole = round(cycles)
+    if whole < 1 or abs(cycles - whole) > 1e-6 * whole:
+        raise ValueError(f"window of {t1 - t0:.6g} s holds {cycles:.6f} periods of "
+                         f"{f:.6g} Hz, not a whole number")
+
+
+# Tones and power
+
+def tone(t, v, f, t0, t1):
+    """Complex Fourier coefficient of v at f over [t0, t1], as a peak amplitude.
+
+    v is taken as piecewise linear between samples and integrated exactly, so
+    non-uniform steps need no resampling. A cosine of amplitude A and phase p
+    (radians, time origin at t = 0) gives A exp(jp). The window must hold a
+    whole number of periods of f.
+    """
+    t = check_time(t)
+    v = check_signal("v", v, t)
+    f = _positive("f", f)
+    t0, t1 = check_window(t, t0, t1)
+    _check_whole_periods(f, t0, t1)
+
+    tw, vw = window(t, v, t0, t1)
+    step = np.diff(tw)
+    span = tw[-1] - tw[0]
+
+    # Take out the mean first so that a window a few ppm off whole periods
+    # leaks no DC into the tone.
+    vw = vw - np.sum(step * (vw[:-1] + vw[1:])) / (2 * span)
+
+    # exact integral of each linear segment times exp(-j w t)
+    x = -2j * np.pi * f
+    phasor = np.exp(x * tw)
+    rise = np.diff(phasor)
+    slope = np.diff(vw) / step
+    integral = np.sum(vw[:-1] * rise / x + slope * (step * phasor[1:] / x - rise / x**2))
+    return complex(2 * integral / span)
+
+
+def _check_above_rounding(amplitude, v, f):
+    peak = np.max(np.abs(v))
+    if amplitude <= 1e-12 * peak:
+        raise ValueError(f"no signal at {f:.6g} Hz (amplitude {amplitude:.3g} against "
+                         f"a record peak of {peak:.3g})")
+
+
+def power_dbm(t, v, f, r_load, t0, t1):
+    """Power of the tone at f delivered to r_load, in dBm."""
+    r_load = _positive("r_load", r_load)
+    amplitude = abs(tone(t, v, f, t0, t1))
+    _check_above_rounding(amplitude, v, f)
+    watts = amplitude**2 / (2 * r_load)
+    return 10 * math.log10(watts / 1e-3)
+
+
+def spur_dbc(t, v, f_spur, f_carrier, t0, t1):
+    """Tone at f_spur relative to the tone at f_carrier, in dBc."""
+    if f_spur == f_carrier:
+        raise ValueError(f"spur and carrier are both at {f_spur:.6g} Hz")
+    carrier = abs(tone(t, v, f_carrier, t0, t1))
+    spur = abs(tone(t, v, f_spur, t0, t1))
+    _check_above_rounding(carrier, v, f_carrier)
+    if spur == 0:
+        raise ValueError(f"spur at {f_spur:.6g} Hz is exactly zero, so it has no level in dBc")
+    return 20 * math.log10(spur / carrier)
+
+
+# Supply power and efficiency
+
+def mean_power_w(t, v, i, t0, t1):
+    """Time-weighted mean of v*i over [t0, t1] in W.
+
+    v or i may be a constant (a DC supply). Both are taken as piecewise linear,
+    and their product is integrated exactly.
+    """
+    t = check_time(t)
+    t0, t1 = check_window(t, t0, t1)
+    signals = []
+    for name, signal in (("v", v), ("i", i)):
+        if np.ndim(signal) == 0:
+            signal = np.full(t.shape, _finite(name, signal))
+        signals.append(check_signal(name, signal, t))
+
+    tw, (vw, iw) = window(t, np.vstack(signals), t0, t1)
+    step = np.diff(tw)
+    energy = np.sum(step / 6 * (2 * vw[:-1] * iw[:-1] + vw[:-1] * iw[1:]
+                                + vw[1:] * iw[:-1] + 2 * vw[1:] * iw[1:]))
+    return float(energy / (tw[-1] - tw[0]))
+
+
+def supply_power_w(t, supplies, t0, t1):
+    """Total mean power drawn from a list of (v, i) supplies, in W.
+
+    Each i is the current that flows out of the supply into the circuit.
+    """
+    supplies = list(supplies)
+    if not supplies:
+        raise ValueError("no supplies given")
+    total = 0.0
+    for index, pair in enumerate(supplies):
+        if len(pair) != 2:
+            raise ValueError(f"supply {index} is not a (v, i) pair")
+        power = mean_power_w(t, pair[0], pair[1], t0, t1)
+
+        # ngspice's i(Vsource) is negative for a source that delivers power, so
+        # a negative mean nearly always means that the sign was not flipped.
+        if power <= 0:
+            raise ValueError(f"supply {index} delivers {power:.6g} W; pass the current "
+                             "that flows out of the supply (minus ngspice's i(V))")
+        total += power
+    return total
+
+
+def efficiency_pct(p_out_w, p_dc_w):
+    """Output power over supply power, in percent."""
+    p_out_w = _finite("p_out_w", p_out_w)
+    p_dc_w = _positive("p_dc_w", p_dc_w)
+    if p_out_w < 0:
+        raise ValueError(f"output power is negative ({p_out_w!r} W)")
+    if p_out_w > p_dc_w:
+        raise ValueError(f"output power {p_out_w:.6g} W exceeds supply power "
+                         f"{p_dc_w:.6g} W (mixed units or a missing supply?)")
+    return 100 * p_out_w / p_dc_w
+
+
+# Edges and frequency
+
+def crossings(t, v, level, edge):
+    """Interpolated times where v crosses level, edge 'rise' or 'fall'.
+
+    A sample exactly at level counts as high.
+    """
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t = check_time(t)
+    v = check_signal("v", v, t)
+    level = _finite("level", level)
+
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def _edges_in(t, v, level, edge, t0, t1, name, minimum):
+    t = check_time(t)
+    t0, t1 = check_window(t, t0, t1)
+    times = crossings(t, v, level, edge)
+    times = times[(times >= t0) & (times <= t1)]
+    if times.size < minimum:
+        raise ValueError(f"{name} has {times.size} {edge} edges through {level:.6g} in "
+                         f"[{t0:.6g}, {t1:.6g}] s, at least {minimum} are needed")
+    return times
+
+
+def frequency(t, v, level, t0, t1):
+    """Frequency in Hz from the rising crossings of level inside [t0, t1]."""
+    rises = _edges_in(t, v, level, "rise", t0, t1, "v", 2)
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+def skew_duty_ps(t, va, vb, vc, level, f_in, t0, t1):
+    """Skew and duty error of three phases meant to sit at 0, 120 and 240 degrees.
+
+    Returns skew_b_ps and skew_c_ps (mean rising-edge delay after A, less T/3
+    and 2T/3, positive when late) and duty_a_ps, duty_b_ps and duty_c_ps (mean
+    high time less T/2), with T = 1/f_in. Edges are taken inside [t0, t1].
+    """
+    t = check_time(t)
+    f_in = _positive("f_in", f_in)
+    period = 1 / f_in
+    result = {}
+    rises = {}
+    for name, v in (("a", va), ("b", vb), ("c", vc)):
+        v = check_signal(name.upper(), v, t)
+        rises[name] = _edges_in(t, v, level, "rise", t0, t1, name.upper(), 2)
+        falls = _edges_in(t, v, level, "fall", t0, t1, name.upper(), 1)
+
+        spacing = np.mean(np.diff(rises[name]))
+        if abs(spacing * f_in - 1) > 0.1:
+            raise ValueError(f"{name.upper()} rises every {spacing:.6g} s, not near "
+                             f"the period {period:.6g} s of f_in")
+
+        # high pulses whose rise and fall both lie in the window
+        following = np.searchsorted(falls, rises[name], side="right")
+        complete = following < falls.size
+        if not np.any(complete):
+            raise ValueError(f"{name.upper()} has no complete high pulse in the window")
+        high = falls[following[complete]] - rises[name][complete]
+        result[f"duty_{name}_ps"] = (np.mean(high) - period / 2) * 1e12
+
+    # Pair each B or C edge with the nearest A edge over the whole record,
+    # because the A edge that belongs to an early B edge can lie before t0.
+    a_rises = crossings(t, check_signal("A", va, t), level, "rise")
+    for name, lag in (("b", period / 3), ("c", 2 * period / 3)):
+        target = rises[name] - lag
+        index = np.clip(np.searchsorted(a_rises, target), 1, a_rises.size - 1)
+        before = a_rises[index - 1]
+        after = a_rises[index]
+        nearest = np.where(target - before <= after - target, before, after)
+        result[f"skew_{name}_ps"] = float(np.mean(wrap(target - nearest, period)) * 1e12)
+
+    return {key: float(result[key]) for key in
+            ("skew_b_ps", "skew_c_ps", "duty_a_ps", "duty_b_ps", "duty_c_ps")}
+
+
+# Injection lock
+
+def phase_track_deg(t, v, f, t_ref, level, t0, t1):
+    """Phase of each rising crossing of v against an ideal grid at f from t_ref.
+
+    Returns (times, phases) with phases in degrees, unwrapped along the record.
+    A late edge reads as a positive phase.
+    """
+    f = _positive("f", f)
+    t_ref = _finite("t_ref", t_ref)
+    rises = _edges_in(t, v, level, "rise", t0, t1, "v", 2)
+    phases = np.mod(360 * f * (rises - t_ref), 360)
+    return rises, np.unwrap(phases, period=360)
+
+
+def lock_figures(times, phases, t_inj, settle_window_s, limit_deg, final_span_s):
+    """Phase error and settling time of a phase track after injection starts.
+
+    The final phase is the circular mean over the last final_span_s of the
+    record. Returns phase_error_deg (largest |error| from t_inj +
+    settle_window_s on), settle_ns (time from t_inj after which |error| stays
+    within limit_deg, 0 if it never leaves it, inf if it has not settled at the
+    end of the record) and final_deg.
+    """
+    times = check_time(times)
+    phases = check_signal("phases", phases, times)
+    t_inj = _finite("t_inj", t_inj)
+    settle_window_s = _finite("settle_window_s", settle_window_s)
+    if settle_window_s < 0:
+        raise ValueError(f"settle_window_s is negative ({settle_window_s!r})")
+    limit_deg = _positive("limit_deg", limit_deg)
+    final_span_s = _positive("final_span_s", final_span_s)
+
+    end = times[-1]
+    needed = t_inj + settle_window_s + final_span_s
+    if end <= needed:
+        raise ValueError(f"record ends at {end:.6g} s, it must run past {needed:.6g} s")
+    final = times >= end - final_span_s
+    if np.count_nonzero(final) < 3:
+        raise ValueError(f"{np.count_nonzero(final)} phase points in the final "
+                         f"{final_span_s:.6g} s, at least 3 are needed")
+
+    # final phase
+    resultant = np.mean(np.exp(1j * np.radians(phases[final])))
+    if abs(resultant) < 1e-9:
+        raise ValueError("phases in the final span have no circular mean")
+    final_deg = float(np.mod(np.degrees(np.angle(resultant)), 360))
+    error = np.abs(wrap(phases - final_deg, 360))
+
+    # error after the settle window
+    late = times >= t_inj + settle_window_s
+    phase_error = float(np.max(error[late]))
+
+    # settling, interpolated on |error| between the last point outside the limit and the next
+    outside = np.flatnonzero((times >= t_inj) & (error > limit_deg))
+    if outside.size == 0:
+        settle = 0.0
+    elif outside[-1] == times.size - 1:
+        settle = math.inf
+    else:
+        k = outside[-1]
+        fraction = (error[k] - limit_deg) / (error[k] - error[k + 1])
+        settle = (times[k] + fraction * (times[k + 1] - times[k]) - t_inj) * 1e9
+
+    return {"phase_error_deg": phase_error, "settle_ns": float(settle), "final_deg": final_deg}
+
+
+# Sense path
+
+def on_resistance(v_high, v_low, current, min_current=1e-6):
+    """Branch resistance (v_high - v_low)/current in ohms.
+
+    current flows from the v_high end to the v_low end and must exceed
+    min_current in magnitude.
+    """
+    v_high = _finite("v_high", v_high)
+    v_low = _finite("v_low", v_low)
+    current = _finite("current", current)
+    if abs(current) < min_current:
+        raise ValueError(f"current {current!r} A is below {min_current!r} A")
+    resistance = (v_high - v_low) / current
+    if resistance <= 0:
+        raise ValueError(f"resistance reads {resistance:.6g} ohm; check the current "
+                         "direction and which node is the high end")
+    return resistance
+
+
+def error_pct(measured, reference):
+    """Signed error of measured against reference, in percent."""
+    measured = _finite("measured", measured)
+    reference = _finite("reference", reference)
+    if reference == 0:
+        raise ValueError("reference is zero")
+    return 100 * (measured - reference) / reference
+
+
+def worst_abs(values):
+    """The (key, value) pair of a dict with the largest |value|, first on a tie."""
+    if not values:
+        raise ValueError("no values to pick the worst from")
+    worst = None
+    for key, value in values.items():
+        value = _finite(str(key), value)
+        if worst is None or abs(value) > abs(worst[1]):
+            worst = (key, value)
+    return worst
