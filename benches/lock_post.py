@@ -1,4 +1,5 @@
 """Figures of the lock bench: output phase error 100 ns after injection starts."""
+import math
 import os
 import sys
 
@@ -24,13 +25,17 @@ def main():
     out = w["v(load)"]
 
     # free-running carrier over the last 15 ns before injection
-    free = measure.frequency(t, out, 0.0, t_inj - 15e-9, t_inj)
+    free = measure.frequency(t, out, 0.0, t_inj - 15e-9, t_inj, group=3)
     print(f"free_mhz = {free / 3e6:.3f}")
 
-    times, phases = measure.phase_track_deg(t, out, 3 * fin, t_inj, 0.0, t_inj, t[-1])
+    # carrier phase over each input cycle, so skew between the phases does not count
+    times, phases = measure.carrier_phase_track_deg(t, out, 3 * fin, fin, t_inj, t_inj, t[-1])
     figures = measure.lock_figures(times, phases, t_inj, SETTLE, LIMIT_DEG, FINAL_SPAN)
-    print(f"phase_error_deg = {figures['phase_error_deg']:.3f}")
-    print(f"settle_ns = {figures['settle_ns']:.2f}")
+    print(f"phase_error_deg = {figures['phase_error_deg']:.4g}")
+    if math.isfinite(figures["settle_ns"]):
+        print(f"settle_ns = {figures['settle_ns']:.2f}")
+    else:
+        print("unsettled = 1")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ def main():
         p = measure.mean_power_w(t, vdd + 0 * t, -w[name], t0, t1)
         print(f"pdc_{label}_mw = {p * 1e3:.3f}")
     print(f"se_pct = {measure.efficiency_pct(pout_w, pdc_w):.3f}")
-    print(f"fout_mhz = {measure.frequency(t, out, 0.0, t0, t1) / 1e6:.4f}")
+    print(f"fout_mhz = {measure.frequency(t, out, 0.0, t0, t1, group=3) / 1e6:.4f}")
     print(f"spur_fi_dbc = {measure.spur_dbc(t, out, F_IN, 3 * F_IN, t0, t1):.2f}")
     print(f"spur_2fi_dbc = {measure.spur_dbc(t, out, 2 * F_IN, 3 * F_IN, t0, t1):.2f}")
 

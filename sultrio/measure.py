@@ -187,10 +187,20 @@ def _edges_in(t, v, level, edge, t0, t1, name, minimum):
     return times
 
 
-def frequency(t, v, level, t0, t1):
-    """Frequency in Hz from the rising crossings of level inside [t0, t1]."""
-    rises = _edges_in(t, v, level, "rise", t0, t1, "v", 2)
-    return float((rises.size - 1) / (rises[-1] - rises[0]))
+def frequency(t, v, level, t0, t1, group=1):
+    """Frequency in Hz from the rising crossings of level inside [t0, t1].
+
+    With group = N the periods counted are a whole multiple of N. The tripled
+    output repeats its edge pattern every three cycles, because each of the
+    three cycles in an input cycle comes from another pair of phases, so it is
+    measured with group = 3, from like edge to like edge.
+    """
+    if int(group) != group or group < 1:
+        raise ValueError(f"group must be a whole number of at least 1, got {group!r}")
+    group = int(group)
+    rises = _edges_in(t, v, level, "rise", t0, t1, "v", group + 1)
+    periods = (rises.size - 1) // group * group
+    return float(periods / (rises[periods] - rises[0]))
 
 
 def skew_duty_ps(t, va, vb, vc, level, f_in, t0, t1):
@@ -251,6 +261,37 @@ def phase_track_deg(t, v, f, t_ref, level, t0, t1):
     rises = _edges_in(t, v, level, "rise", t0, t1, "v", 2)
     phases = np.mod(360 * f * (rises - t_ref), 360)
     return rises, np.unwrap(phases, period=360)
+
+
+def carrier_phase_track_deg(t, v, f, f_window, t_ref, t0, t1):
+    """Phase of the tone at f over consecutive windows of 1/f_window from t0.
+
+    f must be a whole multiple of f_window. Each window gives one point at its
+    centre, in degrees against a cosine at f that starts at t_ref, unwrapped
+    along the record; a late waveform reads as a positive phase. Taken over
+    whole input cycles, the carrier's phase does not see the edge pattern that
+    skew between the phases puts on single output cycles.
+    """
+    f = _positive("f", f)
+    f_window = _positive("f_window", f_window)
+    t_ref = _finite("t_ref", t_ref)
+    ratio = f / f_window
+    if abs(ratio - round(ratio)) > 1e-9 * ratio or round(ratio) < 1:
+        raise ValueError(f"f = {f:.6g} Hz is not a whole multiple of the window rate {f_window:.6g} Hz")
+    t = check_time(t)
+    t0, t1 = check_window(t, t0, t1)
+    count = int(math.floor((t1 - t0) * f_window * (1 + 1e-12)))
+    if count < 1:
+        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s holds no whole window of {1 / f_window:.6g} s")
+
+    centres = np.empty(count)
+    phases = np.empty(count)
+    for k in range(count):
+        start = t0 + k / f_window
+        coefficient = tone(t, v, f, start, start + 1 / f_window)
+        centres[k] = start + 0.5 / f_window
+        phases[k] = np.mod(-np.degrees(np.angle(coefficient)) - 360 * f * t_ref, 360)
+    return centres, np.unwrap(phases, period=360)
 
 
 def lock_figures(times, phases, t_inj, settle_window_s, limit_deg, final_span_s):

@@ -64,7 +64,7 @@ def lock(paths, labels, fin, png):
         w = read_wrdata(path)
         t, v = w["time"], w["v(load)"]
         t_inj = 40e-9 + label / 360 / fin
-        times, phases = measure.phase_track_deg(t, v, 3 * fin, t_inj, 0.0, t_inj, t[-1])
+        times, phases = measure.carrier_phase_track_deg(t, v, 3 * fin, fin, t_inj, t_inj, t[-1])
         final = measure.lock_figures(times, phases, t_inj, 100e-9, 10.0, 20e-9)["final_deg"]
         error = measure.wrap(phases - final, 360.0)
         axis.plot((times - t_inj) * 1e9, error, label=f"start {label} deg")
