@@ -57,8 +57,10 @@ def main():
         sns_drn = at("v(sns_drn)", ts)
         gates = {name: at(f"v(xtx.xcore.{name})", ts) for name in ("ab", "bb", "cb")}
 
+        # a state that turns on another branch has no on-resistance of its own to read
         if branches_on(gates, vdd) != {branch}:
             wrong += 1
+            continue
 
         # device at the rail, device at the drain, and the whole branch
         direct = {
@@ -66,19 +68,24 @@ def main():
             "drain": measure.on_resistance(mid, drn, current) if pull_up else measure.on_resistance(drn, mid, current),
             "branch": measure.on_resistance(rail, drn, current) if pull_up else measure.on_resistance(drn, rail, current),
         }
+        # sensed readings may tap the wrong node, so they are taken signed
         sensed = {
-            "rail": measure.on_resistance(rail, sns_mid, current) if pull_up else measure.on_resistance(sns_mid, rail, current),
-            "drain": measure.on_resistance(sns_mid, sns_drn, current) if pull_up else measure.on_resistance(sns_drn, sns_mid, current),
-            "branch": measure.on_resistance(rail, sns_drn, current) if pull_up else measure.on_resistance(sns_drn, rail, current),
+            "rail": measure.on_resistance(rail, sns_mid, current, signed=True) if pull_up
+            else measure.on_resistance(sns_mid, rail, current, signed=True),
+            "drain": measure.on_resistance(sns_mid, sns_drn, current, signed=True) if pull_up
+            else measure.on_resistance(sns_drn, sns_mid, current, signed=True),
+            "branch": measure.on_resistance(rail, sns_drn, current, signed=True) if pull_up
+            else measure.on_resistance(sns_drn, rail, current, signed=True),
         }
         print(f"ron_{branch}_sensed_ohm = {sensed['branch']:.4f}")
         print(f"ron_{branch}_direct_ohm = {direct['branch']:.4f}")
         for part in direct:
             errors[f"{branch}_{part}"] = measure.error_pct(sensed[part], direct[part])
 
-    key, worst = measure.worst_abs(errors)
-    print(f"ron_error_pct = {abs(worst):.3f}")
     print(f"wrong_branch_states = {wrong}")
+    if wrong == 0:
+        _, worst = measure.worst_abs(errors)
+        print(f"ron_error_pct = {abs(worst):.3f}")
 
 
 if __name__ == "__main__":

@@ -110,12 +110,16 @@ Second review
        state k's branch (sel6 the drain). The sense bench compares the rail
        device, the drain device and the whole branch through SNS_MID and
        SNS_DRN with the named branch's own nodes, and counts states in which
-       the branch turned on is not the named one.
-     - ron row; sense_branch row
+       the branch turned on is not the named one. With the A and C force
+       bits swapped, four states turned on another branch and sense_branch
+       read 4. With sel[0] and sel[2] swapped in the core, ron read 102%
+       (both at tt, on a patched copy).
+     - ron row; sense_branch row; planted fault swapped_force_bits
    * - 3
      - At a 3% lock range a start near the unstable phase misses 100 ns, and
        three starts 120 degrees apart can all miss that window.
      - false pass of lock
-     - A lock_range bench injects 4 to 12% either side of 305 MHz at every
-       corner and the row fails below 6%.
+     - A lock_range bench injects 6, 8 and 10% either side of 305 MHz at
+       every corner and the row fails below 6%. ss_cold reaches 10% below
+       and 6% above.
      - lock_range row

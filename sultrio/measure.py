@@ -348,11 +348,13 @@ def lock_figures(times, phases, t_inj, settle_window_s, limit_deg, final_span_s)
 
 # Sense path
 
-def on_resistance(v_high, v_low, current, min_current=1e-6):
+def on_resistance(v_high, v_low, current, min_current=1e-6, signed=False):
     """Branch resistance (v_high - v_low)/current in ohms.
 
     current flows from the v_high end to the v_low end and must exceed
-    min_current in magnitude.
+    min_current in magnitude. A reading of zero or below raises, unless
+    signed is set: a reading through a sense path that taps the wrong node
+    can be zero or negative, and is then a result, not a garbled input.
     """
     v_high = _finite("v_high", v_high)
     v_low = _finite("v_low", v_low)
@@ -360,7 +362,7 @@ def on_resistance(v_high, v_low, current, min_current=1e-6):
     if abs(current) < min_current:
         raise ValueError(f"current {current!r} A is below {min_current!r} A")
     resistance = (v_high - v_low) / current
-    if resistance <= 0:
+    if resistance <= 0 and not signed:
         raise ValueError(f"resistance reads {resistance:.6g} ohm; check the current "
                          "direction and which node is the high end")
     return resistance

@@ -73,3 +73,12 @@ def test_sense_reading_end_to_end():
     name, value = worst_abs(errors)
     assert name == "pd1"
     assert value == pytest.approx(6.0, rel=1e-6)
+
+
+def test_signed_reading_of_a_wrong_tap_is_a_result():
+    # a tap on a node at the rail reads a few microvolts past it
+    assert on_resistance(1.8, 1.80004, 0.01, signed=True) == pytest.approx(-0.004)
+    with pytest.raises(ValueError, match="resistance reads"):
+        on_resistance(1.8, 1.80004, 0.01)
+    with pytest.raises(ValueError, match="below"):
+        on_resistance(1.8, 1.7, 1e-9, signed=True)

@@ -31,7 +31,34 @@ Circuits and Systems II, 2023), Sections II and III.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/sultrio.toml` on the schematic
+netlists (transistors with junction areas and estimated wire loads). The output
+stage is not drawn yet, so none of them is from an extracted layout, although
+the specification binds output power and efficiency on the extracted core.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Output power at 915 MHz (dBm) | at least 10 | 12.46 | 10.75 | 11.36 | 14.03 |
+| System efficiency (%) | at least 18 | 27.7 | 24.7 | 29.1 | 30.6 |
+| Supply power (mW) | at most 120, at tt | 63.7 | 48.0 | 47.1 | 82.5 |
+| Output carrier (MHz) | 914 to 916 | 915.000 | 915.000 | 915.000 | 915.000 |
+| fi spur, no mismatch (dBc) | | -37.2 | -41.6 | -19.2 | -32.4 |
+| 2fi spur, no mismatch (dBc) | | -57.8 | -57.7 | -33.8 | -60.8 |
+| fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-13.8, missed** | | | |
+| 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-14.2, missed** | | | |
+| Output phase error 100 ns after injection (deg) | at most 10 | worst 0.041 over all 24 runs (ff_cold, 300 MHz, start 0) | | | |
+| On-resistance through the sense path against direct (%) | at most 10 | 0.36 | 0.33 | 0.31 | 0.36 |
+| Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
+| Replica-bias phase margin (deg) | at least 45 | 84.0 | 82.8 | 85.2 | 85.6 |
+| Start-up after the supply ramp (ns) | at most 1000 | 18.4 | 4.6 | 14.9 | 59.3 |
+| Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | 10 | 6 | 10 |
+
+The spur rows are missed under mismatch and stand in signoff/pending. The ring
+tunes about 0.6% per mV of VCTRL, so offsets in its replica bias detune it.
+The notes in doc/notes/ give the analysis. At ss_cold with no mismatch, B and
+C come 61 and 69 ps late because the ring runs close to where it stops. The
+specification holds the spurs at typical only, but this is the next thing to
+mend.
 
 ## Commands
 
