@@ -76,6 +76,11 @@ the tx and lock runs at tt, schematic.
 
 ![Lock from three start phases at 300 MHz, tt](plots/lock_300mhz_tt.png)
 
+The single L section passes much of the square wave's third harmonic. At tt
+the carrier's third harmonic (2745 MHz) is about 24 dBc below the carrier at
+the load, so the application needs its own harmonic filter before the
+antenna.
+
 ## Test mode
 
 In test mode the sequencer stops the ring, forces the drivers and steps the
