@@ -1,7 +1,7 @@
 # Time step of the whole-chain benches
 
-The tx bench at 5 ps steps took 160 s of CPU for 200 ns at tt, with the
-other helpers' runs idle, and 3.4 CPU minutes when the machine was loaded.
+The tx bench at 5 ps steps took 160 s of CPU for 200 ns at tt on a quiet
+machine, and 3.4 CPU minutes when the machine was loaded.
 That is too close to the 5 minute limit for one run. The same deck at 10 ps and 20 ps
 steps took 99 s and 90 s. Over the last 100 ns the output's rms voltage and
 the supply power of the three runs agree within 0.1% (5 ps: 0.84330 V and

@@ -31,11 +31,53 @@ The loads sit close to threshold because of headroom. At ss_cold (1.62 V,
 0.6 V, so the swing cannot give the loads much overdrive. The centring run at
 ss_cold found the ring stopped at 0.58 V and centred at 0.5607 V.
 
-## Status
+## Where the spread comes from
 
-The spur rows stand in signoff/pending with these figures. Bringing them to
--30 dBc needs larger ring loads and tails, an amplifier of much lower offset,
-and more capacitance per stage so that the ring runs at higher current.
-That is the mismatch work that follows this first cut. Nothing here was
-attempted against the row yet, so none of the three recorded attempts for an
-out-of-reach row has been made.
+A ring-level deck at tt ran the input buffer, ring, phase buffers and drivers
+(each driver into 1.5 pF) with the kit's mismatch on, seeds 1 to 8, VCTRL at
+0.8588 V, over the last 20 input cycles of 150 ns. All eight seeds locked.
+One-sigma spreads in ps:
+
+| Part | skew B | skew C | duty A | duty B | duty C |
+|---|---|---|---|---|---|
+| at the driver outputs | 98.1 | 81.5 | 72.3 | 50.5 | 115.3 |
+| ring alone (differential crossings) | 75.6 | 57.6 | 60.5 | 61.5 | 70.7 |
+| added by the phase buffers | 52.1 | 51.0 | 36.4 | 32.2 | 44.1 |
+| added by the drivers | 1.7 | 2.7 | 2.3 | 2.5 | 2.7 |
+
+The free-running frequency with balanced injection spread from 255 to
+354 MHz over the seeds (11.8% one sigma, against a budget of 0.25%). The
+replica amplifier's offset was 4.8 mV one sigma, and the three tails moved
+together by 12.6%. No single device dominated: every ring load, replica load
+and the amplifier pair sit near threshold. The fi spur estimated from these
+skews and duties with the Fourier series of the majority waveform agrees with
+the sign-off figure within 0.5 dB (-37.7 against -37.28 dBc nominal).
+
+## Attempt 1: larger ring, replica and amplifier
+
+Change: ring loads, tails and replica devices four times the area, amplifier
+pair 48/0.2 um, phase-buffer pairs 16/1 um, each variant recentred at tt.
+Runs: ring-level decks as above, tt, 4 to 8 seeds; no sign-off run. Figures
+(worst fi spur estimated from the skews and duties):
+
+| Variant | Ring+bias+buffers | Ring's own sigma, B / C (ps) | Total sigma, B / C (ps) | Worst fi spur |
+|---|---|---|---|---|
+| first cut (as committed) | 1.29 mW | 76 / 58 | 98 / 82 | -14.8 dBc |
+| four times the area | 3.34 mW | 16 / 31 | 93 / 101 | -11.6 dBc |
+| same with 10 x 10 um MIM on each ring output | 4.49 mW | 29 / 34 | 48 / 59 | -20.6 dBc |
+
+The larger ring halves its own spread, as the area predicts. The enlarged
+phase buffers added 60 to 100 ps of systematic skew. At ss_cold no variant
+reached 305 MHz before the ring stopped. At ff_cold the larger ring fell into a
+small-swing mode that the buffers could not resolve. None of these cells was
+taken into the design.
+
+## What it means
+
+Area alone would need about 2000 times the present size to bring 11.8% down
+to 0.25% while the loads sit near threshold. The ring needs either per-die
+centring of VCTRL (for example a slow loop on the injected stage's phase
+error) or more headroom for its loads. The phase buffer needs a faster
+symmetric topology whose delay does not depend on the input swing. The spur
+rows stand in signoff/pending with the sign-off figures. One attempt is
+recorded here.
