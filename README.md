@@ -31,8 +31,8 @@ Circuits and Systems II, 2023), Sections II and III.
 
 ## Results
 
-All figures come from one `signoff run signoff/sultrio.toml` on the schematic
-netlists (transistors with junction areas and estimated wire loads). The output
+All figures come from the `signoff run signoff/sultrio.toml` that CI's
+`bash .ci/run` made at commit ead0448, on the schematic netlists (transistors with junction areas and estimated wire loads). The output
 stage is not drawn yet, so none of them is from an extracted layout, although
 the specification binds output power and efficiency on the extracted core.
 
