@@ -12,7 +12,7 @@ vinj_b inj_b vss 0
 vctrl vctrl_source vss dc {vctrl} ac 1
 rctrl vctrl_source vctrl 1k
 
-xring inj inj_b vctrl en ap an bp bn cp cn vdd vss sultrio_ring
+xring inj inj_b vctrl en ap an bp bn cp cn vbn vdd vss sultrio_ring
 
 .ac dec 40 1e3 1e10
 .control

@@ -87,10 +87,10 @@ ven en vss pwl(0 0 1n 0 1.1n {{vdd}})
 vinj inj vss {{vdd}}
 vinj_b inj_b vss pwl(0 0 {KICK:g} 0 {KICK + 0.1e-9:g} {{vdd}})
 
-xring inj inj_b vctrl en ap an bp bn cp cn vdd vss sultrio_ring
-xbuffer_a ap an a vdd vss sultrio_phase_buffer
-xbuffer_b bp bn b vdd vss sultrio_phase_buffer
-xbuffer_c cp cn c vdd vss sultrio_phase_buffer
+xring inj inj_b vctrl en ap an bp bn cp cn vbn vdd vss sultrio_ring
+xbuffer_a ap an vbn a vdd vss sultrio_phase_buffer
+xbuffer_b bp bn vbn b vdd vss sultrio_phase_buffer
+xbuffer_c cp cn vbn c vdd vss sultrio_phase_buffer
 {loads}
 
 .tran 10p {TSTOP:g} {SETTLE:g}

@@ -16,10 +16,10 @@ vclk clk 0 pulse(0 {vdd} {trun} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 rclk clk refclk 50
 
 xinbuf refclk inj inj_b vdda 0 sultrio_inbuf
-xring inj inj_b vctrl ring_en ap an bp bn cp cn vdda 0 sultrio_ring
-xpba ap an pha vddd 0 sultrio_phase_buffer
-xpbb bp bn phb vddd 0 sultrio_phase_buffer
-xpbc cp cn phc vddd 0 sultrio_phase_buffer
+xring inj inj_b vctrl ring_en ap an bp bn cp cn vbn vdda 0 sultrio_ring
+xpba ap an vbn pha vddd 0 sultrio_phase_buffer
+xpbb bp bn vbn phb vddd 0 sultrio_phase_buffer
+xpbc cp cn vbn phc vddd 0 sultrio_phase_buffer
 xdrva pha 0 0 a vddd 0 sultrio_driver
 xdrvb phb 0 0 b vddd 0 sultrio_driver
 xdrvc phc 0 0 c vddd 0 sultrio_driver

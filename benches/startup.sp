@@ -8,10 +8,10 @@ vvdd vdd vss pwl(0 0 1u {vdd})
 vctrl vctrl_source vss {vctrl}
 rctrl vctrl_source vctrl 1k
 
-xring vdd vss vctrl vdd ap an bp bn cp cn vdd vss sultrio_ring
-xbuffer_a ap an a vdd vss sultrio_phase_buffer
-xbuffer_b bp bn b vdd vss sultrio_phase_buffer
-xbuffer_c cp cn c vdd vss sultrio_phase_buffer
+xring vdd vss vctrl vdd ap an bp bn cp cn vbn vdd vss sultrio_ring
+xbuffer_a ap an vbn a vdd vss sultrio_phase_buffer
+xbuffer_b bp bn vbn b vdd vss sultrio_phase_buffer
+xbuffer_c cp cn vbn c vdd vss sultrio_phase_buffer
 
 * driver inputs (one NAND2 input each) and wire estimate
 XNa vss a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,7 +24,7 @@ XNc vss c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XPc vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwc c vss 10f
 
-.save v(a) v(xring.vbn) v(vdd)
+.save v(a) v(vbn) v(vdd)
 .tran 20p 1.3u
 
 .control
@@ -71,11 +71,11 @@ while k < last
 end
 
 * last time vbn leaves its 1 % band
-let vbn_final = v(xring.vbn)[length(v(xring.vbn)) - 1]
+let vbn_final = v(vbn)[length(v(vbn)) - 1]
 let band_high = 1.01 * vbn_final
 let band_low = 0.99 * vbn_final
 let leave_low = -1
-meas tran leave_low when v(xring.vbn)=$&band_low cross=last
+meas tran leave_low when v(vbn)=$&band_low cross=last
 if leave_low < 0
   echo "error: vbn never reached its final band"
   quit 1
@@ -83,9 +83,9 @@ end
 if leave_low > settled
   let settled = leave_low
 end
-meas tran vbn_peak max v(xring.vbn)
+meas tran vbn_peak max v(vbn)
 if vbn_peak > band_high
-  meas tran leave_high when v(xring.vbn)=$&band_high cross=last
+  meas tran leave_high when v(vbn)=$&band_high cross=last
   if leave_high > settled
     let settled = leave_high
   end

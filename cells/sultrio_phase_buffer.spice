@@ -1,5 +1,5 @@
 * sultrio_phase_buffer
-.subckt sultrio_phase_buffer inp inn out vddd vss
+.subckt sultrio_phase_buffer inp inn vbn out vddd vss
 
 * main amplifier, amp follows inp
 XM1 mirror inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ long for matching, light load on the ring

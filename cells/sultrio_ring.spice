@@ -1,5 +1,5 @@
 * sultrio_ring
-.subckt sultrio_ring inj inj_b vctrl en ap an bp bn cp cn vdda vss
+.subckt sultrio_ring inj inj_b vctrl en ap an bp bn cp cn vbn vdda vss
 xbias vctrl en vbp vbn vbi vdda vss sultrio_replica_bias
 
 * Each stage adds 60 degrees: stage 1 gives A, stage 2 inverted gives C, stage 3 gives B.

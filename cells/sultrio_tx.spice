@@ -3,12 +3,12 @@
 + sel6 sel5 sel4 sel3 sel2 sel1 sel0 rfout sns_mid sns_drn vddpa vddd vdda vss
 
 xinbuf refclk inj inj_b vdda vss sultrio_inbuf
-xring inj inj_b vctrl ring_en ap an bp bn cp cn vdda vss sultrio_ring
+xring inj inj_b vctrl ring_en ap an bp bn cp cn vbn vdda vss sultrio_ring
 
 * phase buffers, one per ring stage
-xpba ap an pha vddd vss sultrio_phase_buffer
-xpbb bp bn phb vddd vss sultrio_phase_buffer
-xpbc cp cn phc vddd vss sultrio_phase_buffer
+xpba ap an vbn pha vddd vss sultrio_phase_buffer
+xpbb bp bn vbn phb vddd vss sultrio_phase_buffer
+xpbc cp cn vbn phc vddd vss sultrio_phase_buffer
 
 * drivers, force[2:0] = {A, B, C}
 xdrva pha force2 force_en a vddd vss sultrio_driver
