@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-check $(BENCHES) lock lock-plots plots clean
+.PHONY: all test signoff centring centring-check $(BENCHES) phases lock lock-plots plots clean
 
 all: test
 
@@ -14,6 +14,10 @@ all: test
 SAMPLES ?= 0
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
+
+# each part's skew and duty and the free-running frequency over the eight mismatch seeds at tt
+phases:
+	$(SIGNOFF) sim $(CONFIG) phases --corner tt --samples 8
 
 # one point of the lock sweep; FIN=310e6 PHASE=120 for another
 FIN ?= 300e6
