@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit design. Both reviews worked concrete
+The plan was reviewed twice before circuit design, and its ring bias and
+drawn core a third time after the first transistor run. Both reviews worked concrete
 cases by hand and ran no simulation. The tables below keep each finding, how
 bad it was, what we changed, and the row or run of this project that now
 covers it. Figures quoted here come from the reviews' arithmetic, not from our
@@ -96,11 +97,12 @@ Second review
        tx bench simulates the schematic core, so 0.5 dB of layout loss at
        ss_hot would pass unseen.
      - hides a pout miss
-     - Not built yet. The drawn core, its configuration of kind analog with
-       DRC, LVS and extraction, and a tx bench on the extracted netlist stand
-       in the pending list. Until then every pout and se figure is labelled
-       as from the schematic.
-     - pending item drawn_core
+     - Closed. The core is drawn by layout/sultrio_core.tcl and has its own
+       configuration of kind analog (DRC in KLayout and Magic, LVS, and the
+       core_pout row on the extracted core). The transmitter configuration
+       gives the core its layout, so tx, lock, lock_range and sense simulate
+       the extracted core, and pout and se are extracted figures.
+     - pout and se rows on the extracted core at every corner; core_pout row
    * - 2
      - With force[2:0] wired in the wrong order, four of six test states turn
        on a branch of the right type but not the named one, and the drain
@@ -123,3 +125,57 @@ Second review
        every corner and the row fails below 6%. ss_cold reaches 10% below
        and 6% above.
      - lock_range row
+
+Third review
+------------
+
+The third review read the revised ring bias and the drawn core's
+configuration, after the first transistor cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - Magic extracts every gate finger as a device, about 3,200 in the core
+       against 245 devices in the whole schematic chain, so a tx run could
+       grow from about 100 CPU-s to over 20 CPU-min and a lock run past its
+       time-out.
+     - blocks CI and the lock row
+     - One tx run was timed on the first extraction before the core's layout
+       key went in. The benches simulate the netlist that the layout note
+       names, with its CPU time.
+     - CPU times of tx and lock on the extracted core, in the layout note
+       and the sign-off report
+   * - 10
+     - The revised bias counted only the mirrors in the frequency spread. The
+       stages' own terms already give 0.32%, and the replica's vbp error
+       reaches every stage unaveraged: 0.46% with the first cut's 4.8 mV
+       amplifier offset and 0.65% with 2/0.15 um replica loads.
+     - degrades spur margin
+     - One 0.25% budget: mirror 0.15%, tails 0.2%, loads 0.2% a stage, vbp
+       0.1% (1.6 mV). The amplifier inputs and replica loads are sized from
+       the mismatch slope for it.
+     - spur_fi and spur_2fi rows; ``make phases`` prints the free-running
+       spread and each part's skew and duty sigma
+   * - 11
+     - A capacitance-only extraction shows none of the gate buses'
+       resistance. C's bus on met1 against A and B on met3 would put C's far
+       stack about 19 ps late, and no row would see it.
+     - false pass of spur_fi
+     - The three gate buses are drawn by one procedure as rotated copies on
+       the same layers, widths and lengths. The layout note gives each bus's
+       resistance from its squares.
+     - bus skew printed by the core bench; layout note; spur rows on the
+       extracted core
+   * - 12
+     - The ring draws about 5.4 times a stage's current, so 1 mA a stage
+       would take 9.8 mW and pull se at ss_hot from 24.7% to about 21%.
+     - minor
+     - About 0.4 mA a stage, ring and bias within about 4 mW at tt.
+     - se row at ss_hot; pdc row; ring power printed by the phases bench
