@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-check $(BENCHES) phases lock lock-plots plots clean
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean
 
 all: test
 
@@ -38,6 +38,20 @@ test:
 
 centring:
 	$(PYTHON) benches/centring.py
+
+CROSSINGS := slow_cold_low fast_hot_low slow_hot_high fast_cold_low
+centring-crossings:
+	$(PYTHON) benches/centring.py --config benches/crossings.toml --corners $(CROSSINGS) \
+	    --output benches/vctrl_crossings.spice --work build/centring-crossings
+
+# each block's shortest bench once at every crossing, outside CI
+CROSSING_BENCHES := bias_loop startup phases sense tx lock_range
+crossings:
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+	    xargs -P 6 -n 2 sh -c '$(SIGNOFF) sim benches/crossings.toml $$1 --corner $$0 --samples 0 \
+	        --out build/crossings/$$0/$$1 > build/crossings/$$0-$$1.log 2>&1'; \
+	status=$$?; cat build/crossings/*.log | grep -v "^Not a sign-off"; exit $$status
 
 # the committed centring values must equal a fresh run of the generator
 centring-check:
