@@ -1,25 +1,30 @@
 replica bias loop gain
 .include benches/vctrl.spice
-.include cells/sultrio_ring.spice
 
 vvss vss 0 0
 vvdd vdd vss {vdd}
 ven en vss {vdd}
 vinj inj vss {vdd}
 vinj_b inj_b vss 0
-
-* vctrl source with a real output resistance, AC stimulus on it
-vctrl vctrl_source vss dc {vctrl} ac 1
+vctrl vctrl_source vss {vctrl}
 rctrl vctrl_source vctrl 1k
 
-xring inj inj_b vctrl en ap an bp bn cp cn vbn vdd vss sultrio_ring
+* The amplifier senses vbp on its own pin, so the loop opens there. The inductor closes it at
+* DC and the capacitor drives the sense side alone at AC, with the ring's loads on vbp.
+xbias vctrl en vbp sense vbn tail_source vdd vss sultrio_replica_bias
+lbreak vbp sense 1e6
+cbreak sense stimulus 1e6
+vstimulus stimulus vss dc 0 ac 1
+
+* ring stages, wired as in the ring
+xstage1 bn bp ap an inj inj_b vbp vctrl tail_source vdd vss sultrio_delay_cell
+xstage2 ap an cn cp vdd vdd vbp vctrl tail_source vdd vss sultrio_delay_cell
+xstage3 cn cp bp bn vdd vdd vbp vctrl tail_source vdd vss sultrio_delay_cell
 
 .ac dec 40 1e3 1e10
 .control
 run
-* vctrl only enters at the amplifier, so the replica output closes a unity-gain loop
-let closed = v(xring.xbias.replica) / v(vctrl)
-let loop = closed / (1 - closed)
+let loop = -v(vbp) / v(sense)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)
 

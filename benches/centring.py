@@ -2,7 +2,7 @@
 """Find the vctrl that centres the free-running ring on 305 MHz at each corner.
 
 Each corner is searched on a transient of the ring, its replica bias and the three phase buffers
-with their driver-input loads. The injection pair carries its tail current but no signal (both
+with their driver-input loads. Frequency rises with vctrl, which sets the tail current. The injection pair carries its tail current but no signal (both
 gates at vdda, as the dummy pairs are), which is how a running clock looks to the ring on average.
 An unbalanced injection pair during the first 40 ns, while the bias starts, only kicks the
 ring into oscillation. The result is written to benches/vctrl.spice, which the benches include.
@@ -20,7 +20,8 @@ import numpy as np
 
 REPO = Path(__file__).resolve().parent.parent
 TARGET_HZ = 305e6
-VCTRL_RANGE = (0.3, 1.2)
+VCTRL_RANGE = (0.6, 1.0)
+REACH_HZ = 350e6
 STEPS = 8
 TSTOP = 130e-9
 SETTLE = 80e-9
@@ -131,12 +132,14 @@ def centre(corner, work):
     low, high = VCTRL_RANGE
     f_low, f_high = simulate(corner, low, work), simulate(corner, high, work)
     print(f"{corner}: {f_low / 1e6:.1f} MHz at {low} V, {f_high / 1e6:.1f} MHz at {high} V", flush=True)
-    if not f_low > TARGET_HZ > f_high:
+    if not f_low < TARGET_HZ < f_high:
         raise RuntimeError(f"{corner}: 305 MHz is outside the vctrl range")
+    if f_high < REACH_HZ:
+        raise RuntimeError(f"{corner}: the ring reaches only {f_high / 1e6:.1f} MHz at {high} V")
 
-    # Frequency falls as vctrl rises, close to exponentially, so the search is regula falsi
-    # on log frequency with the Illinois weighting, falling back to bisection where the ring
-    # stopped. The step count is fixed, so every run of the generator gives the same values.
+    # Frequency rises with vctrl, a little faster than the tail current, so the search is
+    # regula falsi on log frequency with the Illinois weighting, falling back to bisection
+    # where the ring stopped. The step count is fixed, so every run gives the same values.
     def error(f):
         return np.log(f / TARGET_HZ) if f > 0 else -np.inf
 
@@ -153,14 +156,14 @@ def centre(corner, work):
         print(f"{corner}: {f / 1e6:.2f} MHz at {guess:.5f} V", flush=True)
         best = min(best, (abs(e), guess))
         if e > 0:
-            low, e_low = guess, e
+            high, e_high = guess, e
             if side == 1:
-                e_high *= 0.5
+                e_low *= 0.5
             side = 1
         else:
-            high, e_high = guess, e
+            low, e_low = guess, e
             if side == -1:
-                e_low *= 0.5
+                e_high *= 0.5
             side = -1
     if best[0] > TOLERANCE:
         raise RuntimeError(f"{corner}: closest run is {100 * best[0]:.2f}% off 305 MHz")
@@ -169,7 +172,7 @@ def centre(corner, work):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--jobs", type=int, default=4, help="parallel ngspice runs, at most 4")
+    parser.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs, at most 4")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--output", type=Path, default=REPO / "benches" / "vctrl.spice")
     args = parser.parse_args()

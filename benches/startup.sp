@@ -24,33 +24,38 @@ XNc vss c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XPc vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwc c vss 10f
 
-.save v(a) v(vbn) v(vdd)
+.save v(a) v(vbn) v(xring.vbp) v(vdd)
 .tran 20p 1.3u
 
 .control
 run
 let ramp_end = 1u
-let half = v(vdd)[length(v(vdd)) - 1] / 2
+let supply = v(vdd)
+let n = length(time)
+let half = supply[n - 1] / 2
+let clock = v(a)
+let bias_n = v(vbn)
+let bias_p = v(xring.vbp)
+
+* Edges and settling come from loops over the vectors rather than meas, whose every
+* result would be printed and recorded as a figure.
 
 * rising edges of A after the ramp
-let last_edge = -1
-meas tran last_edge when v(a)=$&half rise=last
-if last_edge < ramp_end
-  echo "error: the ring does not run after the ramp"
-  quit 1
-end
-let rises = vector(200) * 0
+let rises = vector(400) * 0
 let count = 0
-let edge = 0
 let k = 1
-while edge < last_edge
-  meas tran edge when v(a)=$&half rise=$&k td=1u
-  let rises[k - 1] = edge
-  let count = k
-  let k = k + 1
-  if k > 200
-    break
+while k < n
+  if time[k] > ramp_end
+    if clock[k - 1] < half
+      if clock[k] >= half
+        if count < 400
+          let rises[count] = time[k - 1] + (half - clock[k - 1]) * (time[k] - time[k - 1]) / (clock[k] - clock[k - 1])
+          let count = count + 1
+        end
+      end
+    end
   end
+  let k = k + 1
 end
 if count < 12
   echo "error: only $&count rising edges after the ramp"
@@ -70,25 +75,25 @@ while k < last
   let k = k + 1
 end
 
-* last time vbn leaves its 1 % band
-let vbn_final = v(vbn)[length(v(vbn)) - 1]
-let band_high = 1.01 * vbn_final
-let band_low = 0.99 * vbn_final
-let leave_low = -1
-meas tran leave_low when v(vbn)=$&band_low cross=last
-if leave_low < 0
-  echo "error: vbn never reached its final band"
+* last time vbn or vbp is outside 1 % of its final value
+let vbn_final = bias_n[n - 1]
+let vbp_final = bias_p[n - 1]
+let k = n - 1
+while k > 0
+  if abs(bias_n[k] - vbn_final) > 0.01 * vbn_final
+    break
+  end
+  if abs(bias_p[k] - vbp_final) > 0.01 * vbp_final
+    break
+  end
+  let k = k - 1
+end
+if k = 0
+  echo "error: the bias never left its final band"
   quit 1
 end
-if leave_low > settled
-  let settled = leave_low
-end
-meas tran vbn_peak max v(vbn)
-if vbn_peak > band_high
-  meas tran leave_high when v(vbn)=$&band_high cross=last
-  if leave_high > settled
-    let settled = leave_high
-  end
+if time[k] > settled
+  let settled = time[k]
 end
 
 let start_ns = (settled - ramp_end) / 1n
