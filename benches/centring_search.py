@@ -2,7 +2,7 @@
 """Centring search at one corner, run by signoff as the command of bench centring.
 
 The ring, its replica bias and the three phase buffers with their driver-input loads run
-free with the injection pair carrying its tail current but no signal (both gates at vdda,
+free (frequency rises with vctrl, which sets the tail current) with the injection pair carrying its tail current but no signal (both gates at vdda,
 as the dummy pairs are), which is how a running clock looks to the ring on average. An
 unbalanced injection pair during the first 40 ns, while the bias starts, only kicks the ring
 into oscillation. Prints vctrl, the frequency it gives and its error.
@@ -17,7 +17,8 @@ import numpy as np
 
 REPO = Path(__file__).resolve().parent.parent
 TARGET_HZ = 305e6
-VCTRL_RANGE = (0.3, 1.2)
+VCTRL_RANGE = (0.6, 1.0)
+REACH_HZ = 350e6
 STEPS = 8
 TSTOP = 130e-9
 SETTLE = 80e-9
@@ -90,12 +91,14 @@ def centre(work, vdd):
     low, high = VCTRL_RANGE
     f_low, f_high = simulate(low, work, vdd), simulate(high, work, vdd)
     print(f"{f_low / 1e6:.1f} MHz at {low} V, {f_high / 1e6:.1f} MHz at {high} V", file=sys.stderr)
-    if not f_low > TARGET_HZ > f_high:
+    if not f_low < TARGET_HZ < f_high:
         raise RuntimeError("305 MHz is outside the vctrl range")
+    if f_high < REACH_HZ:
+        raise RuntimeError(f"the ring reaches only {f_high / 1e6:.1f} MHz at {high} V")
 
-    # Frequency falls as vctrl rises, close to exponentially, so the search is regula falsi
-    # on log frequency with the Illinois weighting, falling back to bisection where the ring
-    # stopped. The step count is fixed, so every run gives the same value.
+    # Frequency rises with vctrl, a little faster than the tail current, so the search is
+    # regula falsi on log frequency with the Illinois weighting, falling back to bisection
+    # where the ring stopped. The step count is fixed, so every run gives the same value.
     def error(f):
         return np.log(f / TARGET_HZ) if f > 0 else -np.inf
 
@@ -112,14 +115,14 @@ def centre(work, vdd):
         print(f"{f / 1e6:.2f} MHz at {guess:.5f} V", file=sys.stderr)
         best = min(best, (abs(e), guess, f))
         if e > 0:
-            low, e_low = guess, e
+            high, e_high = guess, e
             if side == 1:
-                e_high *= 0.5
+                e_low *= 0.5
             side = 1
         else:
-            high, e_high = guess, e
+            low, e_low = guess, e
             if side == -1:
-                e_low *= 0.5
+                e_high *= 0.5
             side = -1
     if best[0] > TOLERANCE:
         raise RuntimeError(f"closest run is {100 * best[0]:.2f}% off 305 MHz")
