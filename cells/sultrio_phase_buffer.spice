@@ -1,40 +1,55 @@
 * sultrio_phase_buffer
 .subckt sultrio_phase_buffer inp inn vbn out vddd vss
 
-* main amplifier, amp follows inp
-XM1 mirror inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ long for matching, light load on the ring
-XM2 amp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ pair of XM1
-XM3 mirror mirror vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, L 0.5 for matching
-XM4 amp mirror vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pair of XM3
-* Tail gate on the supply; this sets about 60 uA at tt with the ring common mode on the pair.
-XM5 tail vddd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* level shift
+* The ring's outputs sit at the top of the supply. An NMOS pair there leaves no room for PMOS loads
+* at ss_cold, so followers move both sides down by one Vgs and a PMOS pair compares them.
+XF1 vddd inp inp_shift vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ sigma Vt 1.7 mV, adds to the pair offset
+XF2 vddd inn inn_shift vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ as XF1
+XS1 inp_shift vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16  $ 40 uA, sigma Vt 1.1 mV, sets the falling slew of inp_shift
+XS2 inn_shift vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16  $ as XS1
+
+* tail bias
+XB1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ 32 uA, sigma Vt 1.2 mV, moves both tails
+XB2 vbp vbp vddd vddd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.9 as=2.9 pd=21.74 ps=21.74  $ sigma Vt 1.5 mV
+XT1 tail vbp vddd vddd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=6.525 as=6.525 pd=47.9 ps=47.9  $ 80 uA, sigma Vt 0.9 mV
+XT2 tail_b vbp vddd vddd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=6.525 as=6.525 pd=47.9 ps=47.9  $ as XT1
+
+* amplifier, amp follows inp
+* Minimum L because a longer PMOS needs about 1.4 V of Vsg at ss_cold.
+XP1 mirror inp_shift tail vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ sigma Vt 5.4 mV
+XP2 amp inn_shift tail vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ as XP1
+XN1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sigma Vt 3.4 mV
+XN2 amp mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XN1
 
 * mirrored amplifier, amp_b follows inn
-XM6 mirror_b inn tail_b vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XM1, loads inn as XM1 loads inp
-XM7 amp_b inp tail_b vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XM2
-XM8 mirror_b mirror_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM3
-XM9 amp_b mirror_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM4
-XM10 tail_b vddd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM5
+XP3 mirror_b inn_shift tail_b vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ as XP1
+XP4 amp_b inp_shift tail_b vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ as XP1
+XN3 mirror_b mirror_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XN1
+XN4 amp_b mirror_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XN1
 
-* first inverters, amp_n and amp_bn are complements
-XM11 amp_n amp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on amp
-XM12 amp_n amp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for equal edges
-XM15 amp_bn amp_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM11
-XM16 amp_bn amp_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM12
+* first inverters
+* Equal n and p widths put the trip low in the swing of amp, which centres the output duty cycle.
+XM11 amp_n amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sigma Vt 6.2 mV
+XM12 amp_n amp vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sigma Vt 10.8 mV
+XM13 amp_bn amp_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM11
+XM14 amp_bn amp_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM12
 
-* Each mirror amplifier stretches one half-cycle by an amount that depends on the ring's swing,
-* and stage 1 swings more than stages 2 and 3 because it carries the injection. The two
-* amplifiers stretch opposite half-cycles, so the weak cross-coupled pair that holds amp_n and
-* amp_bn complementary sets their crossing halfway and cancels the stretch.
-XM17 amp_bn amp_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of XM11, so it never latches
-XM18 amp_bn amp_n vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XM12
-XM19 amp_n amp_bn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XM17
-XM20 amp_n amp_bn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM18
+* merge
+* Each amplifier answers one edge through its mirror and the other directly, on opposite edges.
+* The cross-coupled pair holds amp_n and amp_bn complementary, so both edges switch near the
+* average of the two amplifiers. At half the strength of the first inverters it never latches.
+XM15 amp_bn amp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sigma Vt 8.8 mV
+XM16 amp_bn amp_n vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sigma Vt 10.8 mV
+XM17 amp_n amp_bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM15
+XM18 amp_n amp_bn vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM16
 
-* output inverter into the driver's mux, and its twin on amp_bn for equal loads
-XM13 out amp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one NAND2 input and its wire
-XM14 out amp_n vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for equal edges
-XM21 out_b amp_bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XM13
-XM22 out_b amp_bn vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM14
-Cw1 out_b vss 14f $ stands in for the driver input and wire that out sees
+* output and its twin
+XM19 out amp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives one NAND2 input of the force mux
+XM20 out amp_n vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM21 out_b amp_bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM19
+XM22 out_b amp_bn vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XM20
+XM23 vss out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND2 input as on out
+XM24 vddd out_b vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM23
+Cw1 out_b vss 10f  $ wire estimate as on out
 .ends
