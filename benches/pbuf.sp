@@ -12,7 +12,7 @@ vbuf vddd vdd 0
 ibias vdd vbn 800u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=200 l=1 nf=40 ad=29.7 as=29.7 pd=221.6 ps=221.6
 
-* complementary ring outputs with real edges, from mid level so no ac-coupled node starts off-balance
+* complementary ring outputs with real edges, starting from the mid level as the ring does
 vsp sp 0 pwl(0 {mid} {period/4-ramp/2} {mid} {period/4+ramp/2} {vdd} {3*period/4-ramp/2} {vdd}
 + {3*period/4+ramp/2} {low} {5*period/4-ramp/2} {low} {5*period/4+ramp/2} {vdd}) r={period/4+ramp/2}
 vsn sn 0 pwl(0 {mid} {period/4-ramp/2} {mid} {period/4+ramp/2} {low} {3*period/4-ramp/2} {low}

@@ -54,6 +54,8 @@ Mismatch at tt, 8 fixed-seed samples (`--corner tt --samples 8`, schematic):
 | Input capacitance, inp / inn (fF) | 6.94 / 6.92 | 6.94 / 6.92 | below 0.01 | |
 | Supply current (uA) | 285.7 | 284.9 | 3.5 | |
 
+With a slower input (0.6 V of swing, 250 ps edges, `--at swing=0.6 --at edge=250p`) the same samples give 3.31, 2.39 and 2.19 ps, so the input slope is not what limits the sigmas.
+
 Corners, no mismatch (`--corner tt,ss_hot,ss_cold,ff_cold`, and `--corner ff_cold --at vdd=1.62 --at temp=85` for the fast, hot, low-supply crossing; the slow, cold, low-supply crossing is ss_cold itself):
 
 | Corner | Rise (ps) | Fall (ps) | Duty error (ps) | Output low / high (V) | Input capacitance (fF) |
