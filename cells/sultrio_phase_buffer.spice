@@ -38,7 +38,8 @@ XM14 amp_bn amp_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * merge
 * Each amplifier answers one edge through its mirror and the other directly, on opposite edges.
 * The cross-coupled pair holds amp_n and amp_bn complementary, so both edges switch near the
-* average of the two amplifiers. At half the strength of the first inverters it never latches.
+* average of the two amplifiers. Its nfets are half as wide as the first inverters', and it has
+* not latched at any corner or mismatch sample run so far.
 XM15 amp_bn amp_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sigma Vt 8.8 mV
 XM16 amp_bn amp_n vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sigma Vt 10.8 mV
 XM17 amp_n amp_bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XM15

@@ -10,7 +10,7 @@ We therefore shift the input down before comparing it.
 
 1. Two NMOS followers (XF1, XF2), each loaded by a 40 uA sink on vbn, move inp and inn down by one Vgs. Their gates are all the ring sees, about 7 fF per side.
 2. Two PMOS pairs compare the shifted signals. Each is a five-transistor amplifier with an NMOS mirror, and the second is the mirror image of the first, so amp follows inp and amp_b follows inn. Their 80 uA tails come from vbn through XB1 and the PMOS mirror XB2.
-3. First inverters turn amp and amp_b into rail-to-rail signals, and a cross-coupled pair at half their strength (the merge) holds amp_n and amp_bn complementary.
+3. First inverters turn amp and amp_b into rail-to-rail signals, and a weaker cross-coupled pair (the merge, with nfets half as wide) holds amp_n and amp_bn complementary.
 4. One inverter drives out. Its twin drives out_b, which carries a copy of the NAND2 input and wire that out sees, so both amplifiers see equal loads.
 
 The five-transistor amplifier answers one input edge directly and the other through its mirror, a few tens of ps later. The mirror-image amplifier does the same on the opposite edges. Each output edge is therefore made by one fast and one slow amplifier, and the merge sets it near their average. The PMOS pairs use minimum length because a PMOS of L=0.5 needs about 1.37 V of Vsg at ss_cold (W=8 at 50 uA), which leaves no room for the tail. The first inverters use equal n and p widths, which puts their trip low in the swing of amp and centres the output duty cycle at tt (2/2 um gives -0.7 ps, 2/4 um gave -17 ps).
