@@ -112,6 +112,8 @@ The present ring (0.25 to 0.31 V of swing) is not the buffer's input, and it was
 
 ## Design failures
 
+The figures in this section come from development decks with the same sources and load as the testbench, at tt unless a corner is named, and were not committed.
+
 **Previous buffer.** In this testbench the previous cell (mirror-loaded NMOS pairs with tail gates on the supply) gave 751 ps rise and 701 ps fall at tt, a duty error of -50 ps, 68 fF on each input and 210 uA. Over seeds 1 to 8 its sigmas were 28, 41 and 53 ps (rise, fall, duty). At 0.9 V of swing its delay fell to 521 ps, and at 0.5 V its output did not switch. Its tail current followed the ring's common mode, its 2/0.5 um PMOS mirrors starved the tail into triode, and its 1/0.15 um inverters sat on nodes that slewed for hundreds of ps (development runs, same sources, nominal and seeds 1 to 8).
 
 **NMOS pair with PMOS mirror loads.** Our first cell kept the NMOS pairs at the top, with 4/0.3 um PMOS mirrors and 100 uA tails on vbn. At tt the mirror node sat between 0.38 and 0.80 V and the tail between 0.05 and 0.50 V, so the tail was in triode and the off device still conducted at 0.9 V of swing. The rise delay moved from 217 to 304 ps between 0.5 and 0.9 V of swing. The cause is the headroom described above, and the fix is the follower level shift.
