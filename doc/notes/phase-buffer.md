@@ -102,7 +102,7 @@ No single device dominates. The bias branch moves both edges together, the PMOS 
 
 The rise-delay sigma (3.47 ps) and the fall-delay sigma (2.41 ps) are over the 2 ps budget, and the duty sigma (2.17 ps) is just over it. These are 8 samples, so each sigma is known to about 25%. The minimum-length PMOS pairs that ss_cold forces, and the current that the power budget allows, set this. The three buffers draw 1.54 mW at tt, slightly above the 1.5 mW of the budget.
 
-Current buys matching here. With XB1 doubled (16 um, so 160 uA tails) the same 8 samples gave 2.16, 1.66 and 1.42 ps (rise, fall, duty) at 398 uA, 0.72 mW a buffer and 2.15 mW for three (development run of the testbench deck, tt, seeds 1 to 8). Its systematic duty error was 6.6 ps and would need the first inverters trimmed again, and its corners were not run. Taking that route means moving about 0.65 mW from elsewhere in the 6 mW of the ring, bias, buffers and input buffer.
+Current buys matching here. With XB1 doubled (16 um, so 160 uA tails) the same 8 samples gave 2.16, 1.66 and 1.42 ps (rise, fall, duty) at 398 uA, 0.72 mW a buffer and 2.15 mW for three (development run of the testbench deck, tt, seeds 1 to 8). Keeping XB1 and mirroring it five times instead (160 uA tails) gave 2.39, 1.86 and 1.43 ps at 382 uA, and with the followers also cut to 24 uA it gave 3.23, 2.13 and 1.65 ps at 340 uA. The systematic duty error of these variants was about 6 ps and would need the first inverters trimmed again, and their corners were not run. Taking that route means moving about 0.65 mW from elsewhere in the 6 mW of the ring, bias, buffers and input buffer.
 
 The buffer has been run only against ideal sources here. The full-swing ring was not yet available, and with today's small-swing ring the transmitter does not lock (see below).
 
