@@ -4,7 +4,7 @@ Each ring stage drives one phase buffer, which turns the stage's differential ou
 
 ## How it works
 
-The full-swing ring holds each side between VDDA and a low level 0.5 to 0.9 V below it. Only an NMOS gate can sense that at ss_cold. An NMOS pair there has its tail near 0.65 V, while a PMOS diode load needs about 1.0 V of Vsg at ss_cold (W=16, L=0.15 at 50 uA), so the pair's drains would have to sit below its source. The previous buffer lived with that: its mirror starved the tail into triode, and its delay then followed the input swing.
+The full-swing ring holds each side between VDDA and a low level 0.5 to 0.9 V below it. Only an NMOS gate can sense that at ss_cold. An NMOS pair there has its tail near 0.65 V, while a PMOS diode load needs about 1.0 V of Vsg at ss_cold (W=16, L=0.15 at 50 uA), so the pair's drains would have to sit below its source. The previous buffer lived with that. Its mirror starved the tail into triode, and its delay then followed the input swing.
 
 We therefore shift the input down before comparing it.
 
@@ -76,7 +76,7 @@ Input swing and edge time at tt (`--at swing=0.5,0.6,0.7,0.8,0.9` and `--at edge
 | 0.8 | 311.3 | 309.9 | -1.44 | | 250 | 309.3 | 310.2 | 0.89 |
 | 0.9 | 313.7 | 311.5 | -2.19 | | | | | |
 
-The delay moves by 7 ps over the whole swing range and by 5.5 ps over the edge range, and the duty error stays within 2.2 ps.
+The delay moves by up to 8 ps over the whole swing range and by up to 6 ps over the edge range, and the duty error stays within 2.2 ps.
 
 ## Sizes from the mismatch slope
 
@@ -122,8 +122,8 @@ The figures in this section come from development decks with the same sources an
 
 **Duty error of the merge.** With 1/2 um first inverters the duty error was -8 ps at tt, because the merge averages the two amplifiers only in part, and the duty sigma was 4.1 ps. Doubling the first inverters brought the sigma to 2.7 ps. Setting their n and p widths equal (2/2 um) then moved the systematic error to -0.7 ps at tt and within 4 ps at every corner, with a sigma of 2.2 ps.
 
-**Self-biased loads.** Loading each amplifier with a diode-connected inverter, with or without weak cross-coupling, centred the amplifier output on the next inverter's trip and gave a systematic duty error of 0.08 ps. The small load inverters had 11 to 17 mV of threshold sigma on a node slewing at about 4 mV/ps, and the 8 samples (20 um bench diode) gave 19, 14 and 32 ps. Not taken.
+**Self-biased loads.** Loading each amplifier with a diode-connected inverter centred the amplifier output on the next inverter's trip, and with weak cross-coupling between the two loads the systematic duty error fell to 0.08 ps. The small load inverters had 11 to 17 mV of threshold sigma on a node slewing at about 4 mV/ps, and the 8 samples (20 um bench diode) gave 19, 14 and 32 ps. Not taken.
 
-**AC coupling.** MIM coupling into inverters biased by a MOS feedback resistor removes the common mode, but the feedback from a rail-to-rail output pulls the average input to the inverter's trip, which forces the output duty cycle to Vm/VDD rather than to the input's. It also needs tens of ns to settle. Not taken.
+**AC coupling.** MIM coupling into inverters biased by a MOS feedback resistor removes the common mode, but the feedback from a rail-to-rail output pulls the average input to the inverter's trip, which pulls the output duty cycle toward Vm/VDD rather than the input's. The one run we made gave -55 ps of duty error and was still moving after 40 ns. Not taken.
 
 **Longer bias devices.** XB1, XB2 and the tails at L = 2 um (four times the area at the same current) cut the rise-delay sigma of the 8 samples from 3.5 to 3.0 ps, but they drew 13 uA more, settled so slowly that the delay still moved by 1.3 ps from cycle to cycle after 30 ns, and left -6.5 ps of duty error at ss_cold. Not taken.
