@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-check $(BENCHES) lock lock-plots plots clean
+.PHONY: all test signoff centring centring-check $(BENCHES) lock lock-plots plots clean layout core layout-plot
 
 all: test
 
@@ -42,6 +42,14 @@ centring-check:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn output stage
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null
+
+core:
+	$(SIGNOFF) sim signoff/sultrio_core.toml core --corner $(CORNER) --samples 0
 
 plots:
 	$(PYTHON) -m sultrio.plots

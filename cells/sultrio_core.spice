@@ -66,9 +66,4 @@ XM56 sel6_b sel6 vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XM57 sns_drn sel6 drn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few hundred ohms, settles the pad load within a state
 XM58 sns_drn sel6_b drn vddpa sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ passes taps near vddpa
 
-* wire loads
-Cw1 drn vss 200f  $ wire load estimate, drain bus
-Cw2 ab vss 100f  $ wire load estimate, gate bus
-Cw3 bb vss 100f  $ wire load estimate, gate bus
-Cw4 cb vss 100f  $ wire load estimate, gate bus
 .ends
