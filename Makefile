@@ -45,8 +45,11 @@ signoff:
 
 # drawn output stage
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Magic's extraction has a transistor a finger; the benches take it folded back
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null
+	$(SIGNOFF) extract layout/extract.toml sultrio_core
+	$(PYTHON) -m sultrio.fold build/extracted/sultrio_core.spice build/layout/sultrio_core_folded.spice
 
 core:
 	$(SIGNOFF) sim signoff/sultrio_core.toml core --corner $(CORNER) --samples 0
