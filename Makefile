@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-check $(BENCHES) lock lock-plots plots clean layout core layout-plot
+.PHONY: all test signoff centring centring-check $(BENCHES) lock lock-plots plots clean layout fold core layout-plot
 
 all: test
 
@@ -45,9 +45,11 @@ signoff:
 
 # drawn output stage
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# Magic's extraction has a transistor a finger; the benches take it folded back
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null
+
+# Magic's extraction has a transistor a finger; the benches take it folded back
+fold:
 	$(SIGNOFF) extract layout/extract.toml sultrio_core
 	$(PYTHON) -m sultrio.fold build/extracted/sultrio_core.spice build/layout/sultrio_core_folded.spice
 
