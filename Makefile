@@ -53,6 +53,11 @@ fold:
 	$(SIGNOFF) extract layout/extract.toml sultrio_core
 	$(PYTHON) -m sultrio.fold build/extracted/sultrio_core.spice build/layout/sultrio_core_folded.spice
 
+layout-plot:
+	klayout -zz -rd gds=build/layout/sultrio_core.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    -rd png=doc/plots/core_layout.png -r layout/plot.py
+
 core:
 	$(SIGNOFF) sim signoff/sultrio_core.toml core --corner $(CORNER) --samples 0
 
