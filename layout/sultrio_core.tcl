@@ -143,17 +143,19 @@ proc dget {name key} {
 
 # Floorplan
 # Three slices side by side, slice k holding PU k, PD k and the final inverter of phase k.
-# Rows from the top: PU supply-side, PU drain-side, drain channel with the three gate
-# trunks, PD drain-side, PD supply-side, final inverter n and p, sense gates, rails.
+# Rows from the top: PU supply-side, PU drain-side, drain channel, PD drain-side,
+# PD supply-side, final inverter n and p, sense gates, rails. The gate trunks lie
+# between the inverters and the stacks, so every path from an inverter up to a stack
+# gate has the same vertical length whichever trunk it takes.
 set pitch [u 168]
 set finger [u 5]
-set y_pu_supply [u 60]
-set y_pu_drain [u 52]
-set y_pd_drain [u 32]
-set y_pd_supply [u 24]
+set y_pu_supply [u 70]
+set y_pu_drain [u 62]
+set y_pd_drain [u 42]
+set y_pd_supply [u 34]
 set y_inv_n [u 14]
 set y_inv_p [u 4]
-set trunk_y [list [u 46.4] [u 42] [u 37.6]]
+set trunk_y [list [u 29.2] [u 19.6] [u 10]]
 set x_left [u -4]
 set x_right [expr {2 * $pitch + [u 186]}]
 
@@ -208,12 +210,13 @@ rect nwell [expr {[dget pu1s xs0] - [u 1]}] [expr {$y_pu_drain - $finger / 2 - [
     [expr {[dget pu3s gx] + [u 0.3]}] [expr {$y_pu_supply + $finger / 2 + [u 0.9]}]
 
 # Gate buses
-# One procedure draws every bus: a met5 trunk over the whole width and four met4
-# risers, so the three buses differ only by rotation of the slices.
+# One procedure draws every bus: a met5 trunk over the whole width, a met4 riser up
+# from its inverter and four met4 risers down from the stack gates, so the three
+# buses differ only by rotation of the slices.
 proc gate_bus {k} {
     global pitch trunk_y x_left x_right phases y_pu_supply y_pu_drain y_pd_drain y_pd_supply y_inv_n y_inv_p finger
     set ty [lindex $trunk_y $k]
-    set width [u 2.4]
+    set width [u 8]
     rect metal5 $x_left [expr {$ty - $width / 2}] [expr {$x_right - [u 6]}] [expr {$ty + $width / 2}]
     name_net [lindex $phases $k] metal5 $x_left [expr {$ty - 200}] [expr {$x_left + 400}] [expr {$ty + 200}]
 
@@ -234,7 +237,7 @@ proc gate_bus {k} {
 
     # final inverter output of slice k
     set x [expr {$k * $pitch + [u 30]}]
-    set y [expr {($y_inv_p + $y_inv_n) / 2}]
+    set y [expr {$y_inv_p + [u 1]}]
     via3_at $x $y
     rect metal4 [expr {$x - [u 0.8]}] $y [expr {$x + [u 0.8]}] $ty
     via4_at $x $ty
