@@ -1,6 +1,6 @@
 # sultrio_core: final inverters, six output stacks and seven sense gates, drawn with the PDK's device generators
 
-# Coordinates are Magic internal units of 5 nm unless a name ends in _um.
+# Coordinates are Magic internal units of 5 nm; u converts from um.
 set out_dir build/layout
 file mkdir $out_dir
 drc off
@@ -162,7 +162,7 @@ set x_right [expr {2 * $pitch + [u 186]}]
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
-# stack gates: drain-side and supply-side phase of each stack, as in the schematic
+# bus names, A to C
 set phases {ab bb cb}
 proc phase {k} { return [expr {($k % 3 + 3) % 3}] }
 
@@ -211,8 +211,9 @@ rect nwell [expr {[dget pu1s xs0] - [u 1]}] [expr {$y_pu_drain - $finger / 2 - [
 
 # Gate buses
 # One procedure draws every bus: a met5 trunk over the whole width, a met4 riser up
-# from its inverter and four met4 risers down from the stack gates, so the three
-# buses differ only by rotation of the slices.
+# from its inverter and four met4 risers down from the stack gates. The trunks have
+# one length and width, and every inverter-to-gate path has the same vertical length,
+# so the buses differ only in where along the trunk each riser lands.
 proc gate_bus {k} {
     global pitch trunk_y x_left x_right phases y_pu_supply y_pu_drain y_pd_drain y_pd_supply y_inv_n y_inv_p finger
     set ty [lindex $trunk_y $k]
