@@ -43,14 +43,14 @@ Along the trunk the three buses are not exact copies, because a row of three sli
 | bb (B) | 0.10 ohm | 0.51 ohm | 0.52 ohm | 0.69 ohm |
 | cb (C) | 0.10 ohm | 1.32 ohm | 1.31 ohm | 0.69 ohm |
 
-With about 1.08 fF per um of stage gate (1.63 pF for each PU device and 0.54 pF for each PD device), the Elmore delay of the trunk is at most 1.7 ps on A, 1.1 ps on B and 3.4 ps on C, at C's gates in slice 1. That is a systematic difference of about 2 ps between buses, which the capacitance-only extraction can't show. We widened the trunks to 8 um to keep it there. Inside each device the gate bars add the same delay on every bus. A PU device's met2 bar is 0.85 um by 144 um (21 ohm end to end), which puts about 10 ps of RC across the 300 fingers of each pfet and about 1 ps across an nfet.
+With about 1.08 fF per um of stage gate (1.63 pF for each PU device and 0.54 pF for each PD device), the Elmore delay of the trunk is at most 1.7 ps on A, 1.1 ps on B and 3.4 ps on C, at C's gates in slice 1. That is a systematic difference of about 2 ps between buses, which the capacitance-only extraction can't show. The trunks were widened to 8 um to keep it there. Inside each device the gate bars add the same delay on every bus. A PU device's met2 bar is 0.85 um by 144 um (21 ohm end to end), which puts about 10 ps of RC across the 300 fingers of each pfet and about 1 ps across an nfet.
 
 ## Figures
 
 | Figure | Value | Run |
 |---|---|---|
 | sultrio_core.area_um2 | 65,014 um2 | `signoff run signoff/sultrio_core.toml --only drc,lvs` |
-| sultrio_core.wiring_fF | WIRING fF | `signoff run signoff/sultrio_core.toml` |
+| sultrio_core.wiring_fF | 8,338 fF | `signoff run signoff/sultrio_core.toml` (SIGNOFF PASS, with core_pout worst 10.573 dBm at ss_hot) |
 | Wiring capacitance on ab, bb, cb | 1,181, 1,213 and 1,151 fF | sum of the capacitors on each net in the extraction of `make fold` |
 | DRC (KLayout and Magic) | no errors | `signoff run signoff/sultrio_core.toml --only drc,lvs` |
 | LVS | match | same run |
@@ -76,7 +76,7 @@ The sense bench still finds the middle nodes on the extraction, because they are
 
 ## Extraction and folding
 
-Magic extracts every gate finger as a transistor: 3,227 transistors and 172 capacitors for this core, against 46 transistors in the schematic. Before the layout key went into signoff/sultrio.toml we timed one tx run at tt on that first extraction (a scratch copy of signoff/sultrio.toml with the core's layout, `signoff sim COPY tx --corner tt --samples 0`). TXTIMING The schematic tx run takes about 110 CPU-s, so the unfolded extraction is far past the 5 CPU minutes that one run may take, and it needed 2.8 GB of memory. The core bench alone on the same extraction was stopped after 9.4 CPU minutes without finishing.
+Magic extracts every gate finger as a transistor: 3,227 transistors and 172 capacitors for this core, against 46 transistors in the schematic. Before the layout key went into signoff/sultrio.toml, one tx run at tt was timed on that first extraction (a scratch copy of signoff/sultrio.toml with the core's layout, `signoff sim COPY tx --corner tt --samples 0`). It did not finish: signoff stopped it at its limit of 30 minutes for one run, after 30.5 CPU minutes. The schematic tx run takes about 110 CPU-s, so the unfolded extraction is far past the 5 CPU minutes that one run may take, and it needed 2.8 GB of memory. The core bench alone on the same extraction was stopped after 9.4 CPU minutes without finishing.
 
 So the benches simulate our own extraction. `make fold` runs `signoff extract` through layout/extract.toml, a configuration with no `extracted` key, and sultrio/fold.py merges the fingers that share gate, bulk, model, length and width and connect the same two nets, in either order, into one device with nf fingers and summed w, ad, as, pd and ps. Magic's capacitors are kept as they are. The result has the schematic's 46 transistors, and sign-off checks that it matches the schematic and holds Magic's capacitance. tests/test_fold.py covers it on a small extracted fragment (tests/cases/fold_fingers.spice).
 
@@ -86,9 +86,9 @@ tests/faults/pd_out_of_rotation.patch moves each drain-side PD landing one slice
 
 ## Problems met
 
-- The first draw had 9,000 DRC errors in four kinds. Metal wider than 3 um needs 0.28 um of met2 and 0.4 um of met3 spacing, and our gate bars, straps and bands were drawn at the minimum. Magic's via2 and via1 areas also need metal beyond them on at least one side. We moved the source and drain straps 0.3 um from the gate bars, the met3 plates 0.4 um apart, and inset every via area from its metal.
+- The first draw had about 9,000 DRC errors, 7,723 of them KLayout's met3 enclosure of via2. Magic's via2 and via1 areas need metal beyond them on at least one side, and metal wider than 3 um needs 0.28 um of met2 and 0.4 um of met3 spacing, while our gate bars, straps and bands were drawn at the minimum. The source and drain straps now keep 0.3 um from the gate bars and the met3 plates 0.4 um from each other, and every via area is inset from its metal.
 - The 1 um sense-gate nfets have no room for a via2 over half a finger. Such a device now takes its gate from the top only, its bottom net from a plate under the diffusion and its top net from a pad beside the guard ring. Its via1 areas are 0.32 um wide across the stripe for the enclosure rule.
 - LVS refused the schematic while it held the wire-load capacitors, which can't be drawn. They were removed; the drawn metal replaces them, and no device size changed.
 - `make layout` first ran `signoff extract` too. Under the layout fault the extraction fails its match, so the fault's build failed instead of its LVS check. Extraction and folding moved to their own target (`make fold`), and CI runs `make layout fold`.
 - The first floorplan ran the trunks through the drain channel between the PU and PD rows. The risers from the inverters below then differed by up to 8.8 um between buses. The trunks now run below the stacks, so the vertical paths are equal, and they were widened to 8 um to cut the trunk's share.
-- The unfolded extraction was too slow to simulate, as described above.
+- The unfolded extraction was too slow to simulate (a tx run did not finish in 30 CPU minutes), so the benches take the folded one.
