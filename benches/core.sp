@@ -1,8 +1,12 @@
 * sultrio output stage alone, three 305 MHz phases into the L-match and 50 ohm
 .include cells/sultrio_lmatch.spice
-.include benches/core_driver.spice
 
 .param fin=305e6 tedge=100p aligned=0
+
+* Each phase comes through the output resistance of the last driver stage (XM21 and
+* XM22 of sultrio_driver), taken as 3/4 VDD / Idsat at tt and 1.8 V: 18.4 ohm for the
+* nfet at 73.4 mA and 19.7 ohm for the pfet at 68.5 mA.
+.param rdrv=19
 
 * supplies
 vpa vddpa 0 {vdd}

@@ -55,7 +55,7 @@ With about 1.08 fF per um of stage gate (1.63 pF for each PU device and 0.54 pF 
 | DRC (KLayout and Magic) | no errors | `signoff run signoff/sultrio_core.toml --only drc,lvs` |
 | LVS | match | same run |
 
-The core bench (benches/core.sp, `make core CORNER=...`) drives a, b and c from three 305 MHz sources, 120 degrees apart with 100 ps edges, each through 19 ohm, into the L-match and the AC-coupled 50 ohm load, with every sel low. The 19 ohm is the last driver stage's 3/4 VDD / Idsat at tt and 1.8 V (18.4 ohm for XM21 at 73.4 mA, 19.7 ohm for XM22 at 68.5 mA). A second, short run with the three phases aligned measures each bus's delay from its input edge to the bus's crossing of VDD/2, averaged over rising and falling edges. All figures below are on the folded extraction of the final layout.
+The core bench (benches/core.sp, `make core CORNER=...`) drives a, b and c from three 305 MHz sources, 120 degrees apart with 100 ps edges, each through 19 ohm, into the L-match and the AC-coupled 50 ohm load, with every sel low. The 19 ohm is the last driver stage's 3/4 VDD / Idsat at tt and 1.8 V (18.4 ohm for XM21 at 73.4 mA, 19.7 ohm for XM22 at 68.5 mA). Idsat came from a DC sweep of those two devices alone in ngspice, at tt and 27 C with the sign-off model header, gate at full drive and drain at VDD. Their linear on-resistance is lower (5.4 ohm and 9.5 ohm at 50 mV), but a stage charging several picofarads spends most of its edge in saturation. A second, short run with the three phases aligned measures each bus's delay from its input edge to the bus's crossing of VDD/2, averaged over rising and falling edges. All figures below are on the folded extraction of the final layout.
 
 | Corner | pout_dbm | pdc_mw | bus delay A, B, C | bus_skew_ps | CPU |
 |---|---|---|---|---|---|
