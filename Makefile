@@ -44,9 +44,14 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # drawn output stage
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits 0 after a Tcl error in its script, so the GDS is removed first and checked after
 layout:
+	rm -f build/layout/sultrio_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null
+	test -s build/layout/sultrio_core.gds
 
 # Magic's extraction has a transistor a finger; the benches take it folded back
 fold:

@@ -65,12 +65,13 @@ The core bench (benches/core.sp, `make core CORNER=...`) drives a, b and c from 
 
 Each row is `signoff sim signoff/sultrio_core.toml core --corner CORNER --samples 0`. The bus skew there is the capacitance part only, so the resistive estimate above comes on top of it.
 
-With the core's layout in signoff/sultrio.toml, the transmitter benches at tt (`signoff sim signoff/sultrio.toml BENCH --corner tt --samples 0`) gave:
+With the core's layout in signoff/sultrio.toml, the transmitter benches (`signoff sim signoff/sultrio.toml BENCH --corner CORNER --samples 0`, at tt unless named) gave the figures below. The rest of the chain is still schematic there.
 
 | Bench | Figures | CPU |
 |---|---|---|
 | tx | pout_dbm 12.392, se_pct 24.053, pdc_mw 72.11, fout_mhz 915, spur_fi_dbc -36.75 | 140 s |
 | sense | ron_error_pct 0.324, wrong_branch_states 0 | 94 s |
+| tx at ss_hot | pout_dbm 10.629, se_pct 21.231, pdc_mw 54.44, spur_fi_dbc -40.67 | 132 s |
 
 The sense bench still finds the middle nodes on the extraction, because they are labelled in the layout. The lock and lock_range benches were not run on the drawn core.
 
