@@ -85,8 +85,8 @@ def fold(text):
             group["nf"] += 1
             devices += 1
             continue
-        if first[:1] in ("x", "m") and not first.startswith(".") and words and len(words) >= 6 \
-                and any(word.startswith("sky130_fd_pr__") and "fet" in word for word in words):
+        # a transistor of another model or form would pass through unfolded
+        if first[:1] in ("x", "m") and any("fet" in word for word in words[1:]):
             raise ValueError(f"line {number}: transistor {words[0]} in an unexpected form")
         out.append(line)
     if in_subckt:

@@ -70,3 +70,10 @@ def test_missing_ends_fails(cases):
     text = (cases / "fold_fingers.spice").read_text().replace(".ends\n", "")
     with pytest.raises(ValueError, match="no .ends"):
         fold(text)
+
+
+def test_other_transistor_model_fails(cases):
+    text = (cases / "fold_fingers.spice").read_text().replace(
+        "X6 out mid vss vss sky130_fd_pr__nfet_01v8", "X6 out mid vss vss sky130_fd_pr__nfet_01v8_lvt")
+    with pytest.raises(ValueError, match="unexpected form"):
+        fold(text)
