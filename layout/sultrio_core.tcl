@@ -68,16 +68,17 @@ proc device {name model w nf cx cy left_bar body} {
     set xs1 [expr {$cx + $nf * 48 + 23}]
     set gx [expr {$cx + $bw / 2 - 53}]
 
-    # gate bars
+    # gate bars, wider on the long devices to keep their end-to-end resistance down
+    set bar [expr {$nf > 50 ? 400 : 200}]
     set sides {1 -1}
     if {$small} { set sides {1} }
     foreach side $sides {
         rect metal1 $xs0 [expr {$cy + $side * ($h + 30)}] $xs1 [expr {$cy + $side * ($h + 100)}]
         rect via1 [expr {$xs0 + 20}] [expr {$cy + $side * ($h + 35)}] [expr {$xs1 - 20}] [expr {$cy + $side * ($h + 95)}]
-        rect metal2 $left_bar [expr {$cy + $side * ($h + 30)}] $xs1 [expr {$cy + $side * ($h + 200)}]
+        rect metal2 $left_bar [expr {$cy + $side * ($h + 30)}] $xs1 [expr {$cy + $side * ($h + $bar)}]
     }
     set lx2 [expr {$cx - $nf * 48 - 90}]
-    rect metal2 $left_bar [expr {$cy - $h - 200}] $lx2 [expr {$cy + $h + 200}]
+    rect metal2 $left_bar [expr {$cy - $h - $bar}] $lx2 [expr {$cy + $h + $bar}]
 
     # source and drain straps
     rect metal2 $xs0 [expr {$cy + 15}] $xs1 [expr {$cy + $h - 30}]
@@ -149,9 +150,9 @@ proc dget {name key} {
 # gate has the same vertical length whichever trunk it takes.
 set pitch [u 168]
 set finger [u 5]
-set y_pu_supply [u 70]
+set y_pu_supply [u 72]
 set y_pu_drain [u 62]
-set y_pd_drain [u 42]
+set y_pd_drain [u 44]
 set y_pd_supply [u 34]
 set y_inv_n [u 14]
 set y_inv_p [u 4]
@@ -188,7 +189,7 @@ for {set k 0} {$k < 3} {incr k} {
     # inverter output
     rect metal3 [dget inv${n}p xs0] [expr {$y_inv_p + 40}] [dget inv${n}p xs1] [expr {$y_inv_n - 40}]
     # inputs: the inverter's two gate bars joined on the left
-    rect metal2 $lb [expr {$y_inv_p - $finger / 2 - 200}] [expr {$sx + [u 9.3]}] [expr {$y_inv_n + $finger / 2 + 200}]
+    rect metal2 $lb [expr {$y_inv_p - $finger / 2 - 400}] [expr {$sx + [u 9.3]}] [expr {$y_inv_n + $finger / 2 + 400}]
     set input [lindex {a b c} $k]
     pin $input metal2 $lb [expr {$y_inv_n}] [expr {$lb + 200}] [expr {$y_inv_n + 200}]
 }

@@ -8,9 +8,9 @@ The stage is three identical slices side by side, 168 um apart. Slice k holds th
 
 | Row (centre) | Devices | Top half of the row | Bottom half of the row |
 |---|---|---|---|
-| 70 um | PU supply-side pfet, nf 300 | vddpa | mid_pu k |
+| 72 um | PU supply-side pfet, nf 300 | vddpa | mid_pu k |
 | 62 um | PU drain-side pfet, nf 300 | mid_pu k | drn |
-| 42 um | PD drain-side nfet, nf 100 | drn | mid_pd k |
+| 44 um | PD drain-side nfet, nf 100 | drn | mid_pd k |
 | 34 um | PD supply-side nfet, nf 100 | mid_pd k | vss |
 | 10 to 29 um | the three gate trunks (met5, 8 um wide) | | |
 | 14 um | final inverter nfet, nf 88 | vss | ab, bb or cb |
@@ -18,7 +18,7 @@ The stage is three identical slices side by side, 168 um apart. Slice k holds th
 | -6 to -30 um | seven sense gates | | |
 | -34 to -46 um | rails: vss, vddpa, sns_mid, sns_drn (met5) | | |
 
-Each device has its even source/drain stripes strapped on met2 over its upper half and its odd stripes over its lower half, each strap under a met3 plate. Neighbouring rows share a net at their common edge, so the plates merge into horizontal met3 bands: vddpa, drn, vss and vddd run the full width of the core, and the middle nodes and inverter outputs stay within their slice. The drain bus is therefore a met3 band about 19 um tall and 520 um long, fed by all six stacks along its length. Every stack keeps its drain-side device next to drn and in the same place in every slice, and the slices repeat the schematic's A to B to C rotation.
+Each device has its even source/drain stripes strapped on met2 over its upper half and its odd stripes over its lower half, each strap under a met3 plate. Neighbouring rows share a net at their common edge, so the plates merge into horizontal met3 bands: vddpa, drn, vss and vddd run the full width of the core, and the middle nodes and inverter outputs stay within their slice. The drain bus is therefore a met3 band about 17 um tall and 520 um long, fed by all six stacks along its length. Every stack keeps its drain-side device next to drn and in the same place in every slice, and the slices repeat the schematic's A to B to C rotation.
 
 Gates are contacted at both ends of the fingers. The generator's gate pads are strapped by met1 and met2 bars above and below each device, and a met2 bar on the left joins the two. The stack pfets share one n-well, tied to vddpa at the supply-side devices, so the drain-side pfets take vddpa through it. Every port is labelled on metal in the top cell, and so are the inner nets that the sense bench probes (mid_pu1 to mid_pd3) and the gate buses (ab, bb, cb).
 
@@ -30,9 +30,9 @@ Extraction is capacitance only, so the buses' resistance is estimated from their
 
 | Stack gate | Vertical length | Vertical resistance |
 |---|---|---|
-| PU supply-side | 63.5 um | 1.87 ohm |
+| PU supply-side | 65.5 um | 1.92 ohm |
 | PU drain-side | 58.5 um | 1.72 ohm |
-| PD drain-side | 35.5 um | 1.04 ohm |
+| PD drain-side | 37.5 um | 1.10 ohm |
 | PD supply-side | 30.5 um | 0.90 ohm |
 
 Along the trunk the three buses are not exact copies, because a row of three slices has two ends: the bus of C has to run back from slice 3 to slice 1. Trunk resistance from the inverter's riser to each landing:
@@ -43,15 +43,15 @@ Along the trunk the three buses are not exact copies, because a row of three sli
 | bb (B) | 0.10 ohm | 0.51 ohm | 0.52 ohm | 0.69 ohm |
 | cb (C) | 0.10 ohm | 1.32 ohm | 1.31 ohm | 0.69 ohm |
 
-With about 1.08 fF per um of stage gate (1.63 pF for each PU device and 0.54 pF for each PD device), the Elmore delay of the trunk is at most 1.7 ps on A, 1.1 ps on B and 3.4 ps on C, at C's gates in slice 1. That is a systematic difference of about 2 ps between buses, which the capacitance-only extraction can't show. The trunks were widened to 8 um to keep it there. Inside each device the gate bars add the same delay on every bus. A PU device's met2 bar is 0.85 um by 144 um (21 ohm end to end), which puts about 10 ps of RC across the 300 fingers of each pfet and about 1 ps across an nfet.
+With about 1.08 fF per um of stage gate (1.63 pF for each PU device and 0.54 pF for each PD device), the Elmore delay of the trunk is at most 1.7 ps on A, 1.1 ps on B and 3.4 ps on C, at C's gates in slice 1. That is a systematic difference of about 2 ps between buses, which the capacitance-only extraction can't show. The trunks were widened to 8 um to keep it there. Inside each device the gate bars add the same delay on every bus. The stack and inverter devices have met2 gate bars 1.85 um wide, so a PU device's bar is 144 um long and 9.7 ohm end to end, which puts about 4 ps of RC across the 150 fingers that each bar feeds, and less than 1 ps on an nfet.
 
 ## Figures
 
 | Figure | Value | Run |
 |---|---|---|
-| sultrio_core.area_um2 | 65,014 um2 | `signoff run signoff/sultrio_core.toml --only drc,lvs` |
-| sultrio_core.wiring_fF | 8,338 fF | `signoff run signoff/sultrio_core.toml` (SIGNOFF PASS, with core_pout worst 10.573 dBm at ss_hot) |
-| Wiring capacitance on ab, bb, cb | 1,181, 1,213 and 1,151 fF | sum of the capacitors on each net in the extraction of `make fold` |
+| sultrio_core.area_um2 | 66,066 um2 | `signoff run signoff/sultrio_core.toml --only drc,lvs` |
+| sultrio_core.wiring_fF | 8,768 fF | `signoff run signoff/sultrio_core.toml` (SIGNOFF PASS, with core_pout worst 10.567 dBm at ss_hot) |
+| Wiring capacitance on ab, bb, cb | 1,275, 1,307 and 1,245 fF | sum of the capacitors on each net in the extraction of `make fold` |
 | DRC (KLayout and Magic) | no errors | `signoff run signoff/sultrio_core.toml --only drc,lvs` |
 | LVS | match | same run |
 
@@ -59,19 +59,19 @@ The core bench (benches/core.sp, `make core CORNER=...`) drives a, b and c from 
 
 | Corner | pout_dbm | pdc_mw | bus delay A, B, C | bus_skew_ps | CPU |
 |---|---|---|---|---|---|
-| tt | 12.364 | 60.36 | 56.57, 56.52, 56.31 ps | 0.25 | 56 s |
-| ss_hot | 10.573 | 45.15 | 71.51, 71.45, 71.22 ps | 0.29 | 51 s |
-| ff_cold | 13.984 | 78.55 | 41.17, 41.12, 40.94 ps | 0.23 | 49 s |
+| tt | 12.361 | 60.80 | 57.42, 57.37, 57.17 ps | 0.25 | 54 s |
+| ss_hot | 10.567 | 45.47 | 72.57, 72.51, 72.28 ps | 0.29 | 57 s |
+| ff_cold | 13.981 | 79.10 | 41.82, 41.77, 41.59 ps | 0.22 | 58 s |
 
-Each row is `signoff sim signoff/sultrio_core.toml core --corner CORNER --samples 0`. The bus skew there is the capacitance part only, so the resistive estimate above comes on top of it.
+Each row is `signoff sim signoff/sultrio_core.toml core --corner CORNER --samples 0`, and CPU is the user time of that whole call. The bus skew there is the capacitance part only, so the resistive estimate above comes on top of it.
 
 With the core's layout in signoff/sultrio.toml, the transmitter benches (`signoff sim signoff/sultrio.toml BENCH --corner CORNER --samples 0`, at tt unless named) gave the figures below. The rest of the chain is still schematic there.
 
 | Bench | Figures | CPU |
 |---|---|---|
-| tx | pout_dbm 12.392, se_pct 24.053, pdc_mw 72.11, fout_mhz 915, spur_fi_dbc -36.75 | 140 s |
-| sense | ron_error_pct 0.324, wrong_branch_states 0 | 94 s |
-| tx at ss_hot | pout_dbm 10.629, se_pct 21.231, pdc_mw 54.44, spur_fi_dbc -40.67 | 132 s |
+| tx | pout_dbm 12.389, se_pct 23.859, pdc_mw 72.66, fout_mhz 915, spur_fi_dbc -36.78 | 136 s |
+| sense | ron_error_pct 0.324, wrong_branch_states 0 | 72 s |
+| tx at ss_hot | pout_dbm 10.625, se_pct 21.047, pdc_mw 54.87, spur_fi_dbc -40.61 | 137 s |
 
 The sense bench still finds the middle nodes on the extraction, because they are labelled in the layout. The lock and lock_range benches were not run on the drawn core.
 
@@ -92,4 +92,5 @@ tests/faults/pd_out_of_rotation.patch moves each drain-side PD landing one slice
 - LVS refused the schematic while it held the wire-load capacitors, which can't be drawn. They were removed; the drawn metal replaces them, and no device size changed.
 - `make layout` first ran `signoff extract` too. Under the layout fault the extraction fails its match, so the fault's build failed instead of its LVS check. Extraction and folding moved to their own target (`make fold`), and CI runs `make layout fold`.
 - The first floorplan ran the trunks through the drain channel between the PU and PD rows. The risers from the inverters below then differed by up to 8.8 um between buses. The trunks now run below the stacks, so the vertical paths are equal, and they were widened to 8 um to cut the trunk's share.
+- The first gate bars were 0.85 um wide, 21 ohm end to end on a PU device, about 10 ps of RC along its fingers. The bars of the long devices are now 1.85 um wide and the stack rows 10 um apart.
 - The unfolded extraction was too slow to simulate (a tx run did not finish in 30 CPU minutes), so the benches take the folded one.
