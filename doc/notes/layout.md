@@ -12,15 +12,15 @@ The stage is three identical slices side by side, 168 um apart. Slice k holds th
 | 62 um | PU drain-side pfet, nf 300 | mid_pu k | drn |
 | 44 um | PD drain-side nfet, nf 100 | drn | mid_pd k |
 | 34 um | PD supply-side nfet, nf 100 | mid_pd k | vss |
-| 10 to 29 um | the three gate trunks (met5, 8 um wide) | | |
+| 6 to 33 um | the three gate trunks (met5, 8 um wide, over the inverter rows) | | |
 | 14 um | final inverter nfet, nf 88 | vss | ab, bb or cb |
 | 4 um | final inverter pfet, nf 176 | ab, bb or cb | vddd |
-| -6 to -30 um | seven sense gates | | |
+| -6 to -31 um | seven sense gates | | |
 | -34 to -46 um | rails: vss, vddpa, sns_mid, sns_drn (met5) | | |
 
-Each device has its even source/drain stripes strapped on met2 over its upper half and its odd stripes over its lower half, each strap under a met3 plate. Neighbouring rows share a net at their common edge, so the plates merge into horizontal met3 bands: vddpa, drn, vss and vddd run the full width of the core, and the middle nodes and inverter outputs stay within their slice. The drain bus is therefore a met3 band about 17 um tall and 520 um long, fed by all six stacks along its length. Every stack keeps its drain-side device next to drn and in the same place in every slice, and the slices repeat the schematic's A to B to C rotation.
+Each device has its even source/drain stripes strapped on met2 over its upper half and its odd stripes over its lower half, each strap under a met3 plate. Neighbouring rows share a net at their common edge, so the plates merge into horizontal met3 bands: vddpa, drn, vss and vddd run the full width of the core, and the middle nodes and inverter outputs stay within their slice. The drain bus is therefore a met3 band about 18 um tall and 520 um long, fed by all six stacks along its length. Every stack keeps its drain-side device next to drn and in the same place in every slice, and the slices repeat the schematic's A to B to C rotation.
 
-Gates are contacted at both ends of the fingers. The generator's gate pads are strapped by met1 and met2 bars above and below each device, and a met2 bar on the left joins the two. The stack pfets share one n-well, tied to vddpa at the supply-side devices, so the drain-side pfets take vddpa through it. Every port is labelled on metal in the top cell, and so are the inner nets that the sense bench probes (mid_pu1 to mid_pd3) and the gate buses (ab, bb, cb).
+The generator contacts the gates alternately above and below the fingers. Its gate pads are strapped by met1 and met2 bars above and below each device, and a met2 bar on the left joins the two. The stack pfets share one n-well, tied to vddpa at the supply-side devices, so the drain-side pfets take vddpa through it. Every port is labelled on metal in the top cell, and so are the inner nets that the sense bench probes (mid_pu1 to mid_pd3) and the gate buses (ab, bb, cb).
 
 ## Gate buses
 
@@ -83,7 +83,7 @@ So the benches simulate our own extraction. `make fold` runs `signoff extract` t
 
 ## Layout fault
 
-tests/faults/pd_out_of_rotation.patch moves each drain-side PD landing one slice too far in gate_bus, so every PD stack takes one phase on both gates and the rotation is lost. The layout stays DRC clean, and LVS fails on the three PD stacks. This was checked once on a copy of the project (`make layout`, then `signoff run signoff/sultrio_core.toml --only drc,lvs`: DRC passed, LVS failed).
+tests/faults/pd_out_of_rotation.patch moves each drain-side PD landing one slice too far in gate_bus, so every PD stack takes one phase on both gates and the rotation is lost. The layout stays DRC clean, and LVS fails on the three PD stacks. This was checked by hand on a copy of the project with an earlier version of the layout (`make layout`, then `signoff run signoff/sultrio_core.toml --only drc,lvs`: DRC passed, LVS failed), and the faults check of `signoff run signoff/sultrio_core.toml` catches it on the final one.
 
 ## Problems met
 
