@@ -216,7 +216,7 @@ rect nwell [expr {[dget pu1s xs0] - [u 1]}] [expr {$y_pu_drain - $finger / 2 - [
 # one length and width, and every inverter-to-gate path has the same vertical length,
 # so the buses differ only in where along the trunk each riser lands.
 proc gate_bus {k} {
-    global pitch trunk_y x_left x_right phases y_pu_supply y_pu_drain y_pd_drain y_pd_supply y_inv_n y_inv_p finger
+    global pitch trunk_y x_left x_right phases y_pu_supply y_pu_drain y_pd_drain y_pd_supply y_inv_p
     set ty [lindex $trunk_y $k]
     set width [u 8]
     rect metal5 $x_left [expr {$ty - $width / 2}] [expr {$x_right - [u 6]}] [expr {$ty + $width / 2}]
