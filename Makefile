@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot
 
 all: test
 
@@ -60,6 +60,29 @@ centring-check:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# drawn output stage
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits 0 after a Tcl error in its script, so the GDS is removed first and checked after
+layout:
+	rm -f build/layout/sultrio_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null
+	test -s build/layout/sultrio_core.gds
+
+# Magic's extraction has a transistor a finger; the benches take it folded back
+fold:
+	$(SIGNOFF) extract layout/extract.toml sultrio_core
+	$(PYTHON) -m sultrio.fold build/extracted/sultrio_core.spice build/layout/sultrio_core_folded.spice
+
+layout-plot:
+	klayout -zz -rd gds=build/layout/sultrio_core.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	    -rd png=doc/plots/core_layout.png -r layout/plot.py
+
+core:
+	$(SIGNOFF) sim signoff/sultrio_core.toml core --corner $(CORNER) --samples 0
 
 plots:
 	$(PYTHON) -m sultrio.plots

@@ -2,8 +2,8 @@
 """Centring search at one corner, run by signoff as the command of bench centring.
 
 The ring, its replica bias and the three phase buffers with their driver-input loads run
-free (frequency rises with vctrl, which sets the tail current) with the injection pair carrying its tail current but no signal (both gates at vdda,
-as the dummy pairs are), which is how a running clock looks to the ring on average. An
+free, with the injection pair carrying its tail current but no signal (both gates at vdda, as
+the dummy pairs are), which is how a running clock looks to the ring on average. An
 unbalanced injection pair during the first 40 ns, while the bias starts, only kicks the ring
 into oscillation. Prints vctrl, the frequency it gives and its error.
 """
