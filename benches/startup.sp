@@ -24,23 +24,24 @@ XNc vss c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XPc vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwc c vss 10f
 
-.save v(a) v(vbn) v(xring.vbp) v(vdd)
+.save v(ap) v(an) v(vbn) v(xring.vbp)
 .tran 20p 1.3u
 
 .control
 run
 let ramp_end = 1u
-let supply = v(vdd)
 let n = length(time)
-let half = supply[n - 1] / 2
-let clock = v(a)
+* The ring is judged at its own differential output, so a phase buffer that
+* does not resolve the swing cannot hide or fake a start.
+let clock = v(ap) - v(an)
+let half = 0
 let bias_n = v(vbn)
 let bias_p = v(xring.vbp)
 
 * Edges and settling come from loops over the vectors rather than meas, whose every
 * result would be printed and recorded as a figure.
 
-* rising edges of A after the ramp
+* rising crossings of A after the ramp
 let rises = vector(400) * 0
 let count = 0
 let k = 1

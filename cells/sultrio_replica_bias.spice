@@ -8,11 +8,13 @@ XM2 vbn vss vctrl vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 
 * enable
 * One switch returns the ring's tails, so en low stops the ring. The replica and amplifier
-* stay on, so vbp is settled when en rises, and their own always-on switch has the same drop.
+* stay on, so vbp is settled when en rises, and their own always-on switch has about the same drop.
 XM3 tail_source en vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 XM19 replica_source vdda vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * replica half-circuit, a copy of one stage's low side
+* Same devices as a stage, so its loads match the ring's by construction. vbp takes the mean
+* of their 3.1 mV errors (2.2 mV); a replica scaled N times would divide that by sqrt(N).
 XM4 replica vdda replica_tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XM5 replica_tail vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 * half of a dummy pair
@@ -33,9 +35,10 @@ XM13 amp_tail amp_bias vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8
 * run in weak inversion. 54 um2 each gives 0.8 mV (5.9 mV um slope).
 XM14 amp_mirror replica amp_tail vdda sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
 XM15 vbp vbp_sense amp_tail vdda sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+* 3 um2 gives 2 mV, which reaches the input scaled by the mirror's gm over the pair's
 XM16 amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM17 vbp amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* compensation
+* compensation, 71 to 83 degrees of margin over the corners
 XC1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends
