@@ -27,14 +27,15 @@ the cross-coupled device that is off on the low side. The amplifier compares
 the replica's output with vbp and drives vbp, so the replica's vbp load sits at
 the same gate voltage as its diode load. That is the symmetric-load condition,
 and an amplifier offset moves vbp by only half of itself. The inputs are
-360/0.15 um PMOS devices in weak inversion (54 um2, 0.8 mV each). They need
-the short length because they sit one load Vsg below the supply, which is
-1.62 V minus about 1.1 V at ss_cold. A 1 pF MIM from vbp to VDDA holds vbp
+360/0.15 um PMOS devices in weak inversion (54 um2, 0.8 mV each). Their
+gates sit one load Vsg below the supply, about 0.5 V at ss_cold, so they take
+the short length, whose threshold is the lowest. A 1 pF MIM from vbp to VDDA holds vbp
 against the ring's edges and sets the dominant pole.
 
 `en` drives one 200/0.15 um switch that returns the ring's tails. The replica
-and the amplifier stay on, through an always-on switch with the same drop, so
-vbp is settled before `en` rises. The ring starts from the `en` edge with the
+and the amplifier stay on, through an always-on switch with about the same
+drop, so vbp is settled before `en` rises. The price is their current while
+`en` is low, about 0.5 mA at tt by the device ratios (not simulated). The ring starts from the `en` edge with the
 injection pair unbalanced, as the input buffer holds it while the clock idles,
 and `en` low stops it with every output at VDDA.
 
@@ -65,15 +66,15 @@ its gate on vbn, from an operating point at each corner.
 | ff_cold | 0.7034 | stopped | 1524.6 MHz | 1.76 uA/um |
 
 Rows, each from `signoff sim signoff/sultrio.toml BENCH --corner C --samples 0`
-on the schematic:
+on the schematic (lock with `--at fin=F --at inj_phase=P`, one point a corner):
 
 | Row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | bias_pm (deg) | 79.9 | 73.7 | 70.9 | 82.9 |
 | startup, start_ns | 0 | 0 | 0 | 0 |
-| lock_range (%) | 10 | not run | 8 (10 low, 8 high) | 10 |
-| lock, phase error (deg) | not run | not run | 3.2e-5 at 310 MHz, 120 deg; 2.5e-4 at 300 MHz, 240 deg | 8.7e-4 at 300 MHz, 0 deg |
-| tx fout (MHz), se (%) | 915, 26.56 | 915, 23.39 | TXSSC | 915, 27.79 |
+| lock_range (%) | 10 | 10 | 8 (10 low, 8 high) | 10 |
+| lock, phase error (deg) | 2.2e-4 at 300 MHz, 120 deg | 2.0e-4 at 310 MHz, 240 deg | 3.2e-5 at 310 MHz, 120 deg; 2.5e-4 at 300 MHz, 240 deg | 8.7e-4 at 300 MHz, 0 deg |
+| tx fout (MHz), se (%) | 915, 26.56 | 915, 23.39 | 915, 28.04 | 915, 27.79 |
 
 The tx run at tt gives pdc_vdda_mw = 3.03 (ring, bias and input buffer) and
 pout 12.45 dBm. With the present phase buffers the tx run at tt shows
@@ -81,7 +82,13 @@ spur_fi_dbc = -39.65 and spur_2fi_dbc = -34.51 with no mismatch, -27.64
 and -30.62 dBc at ss_hot, and -15.34 and -31.85 dBc at ff_cold, where B and C
 reach the core 109 and 105 ps late. At ff_cold the ring swings only 0.33 V a
 side, and the present phase buffers turn that into skew. Those whole-chain
-figures wait for the new phase buffers.
+figures wait for the new phase buffers. The spur rows with mismatch were not
+run in this cut.
+
+Before injection starts, with the input buffer holding the injection pair
+unbalanced, the lock bench reads the free-running ring 8 to 14% below 305 MHz
+(278.9 MHz at tt, 284.9 MHz at ss_hot, 263.6 MHz at ss_cold), and 335.8 MHz at
+ff_cold. Every lock run still settled within 18 ns.
 
 Ring-level decks at tt (ring, bias, the present phase buffers with their
 driver-input loads, vctrl 0.7333 V through 1 kohm, the kit's mismatch with
