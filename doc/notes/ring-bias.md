@@ -56,7 +56,8 @@ tails return to tail_source.
 Centring (`python3 benches/centring.py --jobs 2`, schematic, injection off)
 gives the values below. The range is the free-running frequency at the ends
 of the search range, 0.6 and 1.0 V. The density is that of a 10/1 um NMOS with
-its gate on vbn, from an operating point at each corner.
+its gate on vbn, from an operating point at each corner. A second run of the
+generator wrote an identical file.
 
 | Corner | vctrl (V) | 0.6 V | 1.0 V | L = 1 um density on vbn |
 |---|---|---|---|---|
