@@ -24,17 +24,17 @@ XNc vss c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XPc vdd c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwc c vss 10f
 
-.save v(ap) v(an) v(vbn) v(xring.vbp)
+.save v(a) v(vdd) v(vbn) v(xring.vbp)
 .tran 20p 1.3u
 
 .control
 run
 let ramp_end = 1u
 let n = length(time)
-* The ring is judged at its own differential output, so a phase buffer that
-* does not resolve the swing cannot hide or fake a start.
-let clock = v(ap) - v(an)
-let half = 0
+* The ring is judged after its phase buffer, because a ring that runs at a swing
+* the buffer cannot resolve gives the drivers nothing.
+let clock = v(a)
+let half = v(vdd)[n - 1] / 2
 let bias_n = v(vbn)
 let bias_p = v(xring.vbp)
 
