@@ -81,3 +81,40 @@ error) or more headroom for its loads. The phase buffer needs a faster
 symmetric topology whose delay does not depend on the input swing. The spur
 rows stand in signoff/pending with the sign-off figures. One attempt is
 recorded here.
+
+## Attempt 2: revised ring and a new phase buffer
+
+Change: the ring of the note "Ring bias, second transistor cut" (tail current
+from VCTRL on 160/2 um tails, full-swing stages with a cross-coupled PMOS pair,
+vbp buffered at the replica's low level by 360/0.15 um inputs) and the phase
+buffer of the note "Phase buffer" (NMOS followers into two mirror-image PMOS
+amplifiers biased from vbn, 80 uA tails), recentred at every corner with
+`make centring`.
+
+Runs, at tt on the schematic: `make phases` (`signoff sim signoff/sultrio.toml
+phases --corner tt --samples 8`, seeds 1 to 8) and its nominal run
+(`--samples 0`), and `signoff sim signoff/sultrio.toml tx --corner tt
+--samples 8`. One-sigma spreads over the eight seeds, in ps, with the nominal
+value in brackets:
+
+| Part | skew B | skew C | duty A | duty B | duty C |
+|---|---|---|---|---|---|
+| ring (differential crossings) | 21.2 (-20.5) | 12.2 (-4.8) | 21.1 (5.4) | 30.6 (14.1) | 22.4 (-8.0) |
+| added by the phase buffers | 13.2 (17.1) | 12.2 (14.8) | 5.9 (4.5) | 16.9 (5.9) | 18.5 (4.9) |
+| added by the drivers | 1.9 (0.1) | 1.9 (-0.1) | 2.2 (-4.7) | 3.5 (-5.3) | 2.7 (-4.8) |
+| at the core's inputs | 26.9 (-3.4) | 15.6 (9.9) | 24.3 (5.1) | 36.9 (14.7) | 28.8 (-7.9) |
+
+The free-running frequency spread was 0.59% one sigma (11.8% in the first
+cut), and the ring, bias and input buffer took 2.40 mW. Worst of the eight
+seeds: spur_fi -29.93 dBc (one seed outside the limit) and spur_2fi -21.09 dBc
+(five outside). The phase buffers add far more in place than on their own bench
+(3.5 ps), because the ring's two outputs are not clean complements: the
+buffers see each seed's mismatched single-ended waveforms, not only their
+differential crossing. Doubling the buffers' tails (same runs) moved their
+share only from 13.2, 12.2, 5.9, 16.9 and 18.5 ps to 11.2, 8.5, 5.2, 15.8 and
+14.8 ps, so the ring's own waveforms are the cause.
+
+The ring's note splits its free-running spread by device group: its loads
+0.59%, the replica bias 0.42% and the cross-coupled pairs 0.35%. The stages
+turn before they reach their levels, so their delay hangs on those PMOS
+conductances near balance.
