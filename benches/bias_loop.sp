@@ -41,7 +41,10 @@ if phase > 999
   echo "error: no phase at crossover"
   quit 1
 end
-let pm = 180 + phase
+* The replica's path makes the return ratio's phase rise through 180 degrees below the
+* crossover, so the margin is taken from the phase wrapped into -180 to 180 degrees.
+let wrapped = phase - 360 * floor((phase + 180) / 360)
+let pm = 180 + wrapped
 let crossover_mhz = crossover / 1e6
 echo "pm_deg = $&pm"
 echo "crossover_mhz = $&crossover_mhz"

@@ -147,11 +147,14 @@ configuration, after the first transistor cut.
        grow from about 100 CPU-s to over 20 CPU-min and a lock run past its
        time-out.
      - blocks CI and the lock row
-     - One tx run was timed on the first extraction before the core's layout
-       key went in. The benches simulate the netlist that the layout note
-       names, with its CPU time.
-     - CPU times of tx and lock on the extracted core, in the layout note
-       and the sign-off report
+     - One tx run was timed on the first extraction (3,227 transistors)
+       before the core's layout key went in. signoff stopped it at its
+       30-minute limit after 30.5 CPU-min, so the benches simulate the core
+       with Magic's fingers folded back into the schematic's 46 devices and
+       every one of Magic's capacitors kept (``make fold``, the core's
+       ``extracted`` key). A tx run on it takes about 136 CPU-s at tt.
+     - layout note (timing of both extractions); run times in the sign-off
+       report; tests of the folding script
    * - 10
      - The revised bias counted only the mirrors in the frequency spread. The
        stages' own terms already give 0.32%, and the replica's vbp error
@@ -171,8 +174,9 @@ configuration, after the first transistor cut.
      - The three gate buses are drawn by one procedure as rotated copies on
        the same layers, widths and lengths. The layout note gives each bus's
        resistance from its squares.
-     - bus skew printed by the core bench; layout note; spur rows on the
-       extracted core
+     - bus skew printed by the core bench (0.25 ps at tt, capacitance
+       only); the layout note's estimate from squares (about 2 ps more on
+       C's far gates); spur rows on the extracted core
    * - 12
      - The ring draws about 5.4 times a stage's current, so 1 mA a stage
        would take 9.8 mW and pull se at ss_hot from 24.7% to about 21%.

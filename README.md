@@ -67,22 +67,32 @@ Run the transmitter at the typical corner and print its figures:
     make tx
 
 Pass the tests (installs the Python packages, checks the generated centring
-values, runs `signoff run` on every configuration in signoff/ and pytest):
+values, draws and extracts the core, runs `signoff run` on every configuration
+in signoff/ and pytest):
 
     bash .ci/run
 
-Other targets: `make lock FIN=310e6 PHASE=240`, `make sense`, `make bias_loop`,
-`make startup`, `make lock_range` (each at `CORNER=tt` unless another is given,
-and `SAMPLES=8` adds the mismatch samples of the spur rows), `make centring`
-(regenerates benches/vctrl.spice), `make test` (pytest alone), `make plots`
-(after `make tx lock-plots`).
+Other targets, each at `CORNER=tt` unless another is given:
+
+| Target | What it does |
+|---|---|
+| `make lock FIN=310e6 PHASE=240` | one point of the lock sweep |
+| `make sense`, `make bias_loop`, `make startup`, `make lock_range` | one bench; `SAMPLES=8` adds the mismatch samples |
+| `make phases` | ring, phase buffers and drivers over the eight mismatch seeds at tt: each part's skew and duty and the free-running spread |
+| `make layout fold` | draws the core (build/layout/sultrio_core.gds), extracts it and folds the fingers back |
+| `make core`, `make layout-plot` | the core bench on the drawn core; the layout picture |
+| `make centring` | regenerates benches/vctrl.spice through the centring bench |
+| `make centring-crossings`, `make crossings` | the same for the crossings of the ranges, and each block's shortest bench at those crossings (outside CI) |
+| `make test`, `make plots` | pytest alone; the datasheet plots (after `make tx lock-plots`) |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design
-machines. It runs every bench at the four corners, with eight fixed-seed
-mismatch samples for the spur rows, and holds each figure to the
-specification's limits in signoff/sultrio.limits.toml. Only a last line of
+machines. signoff/sultrio.toml runs every bench at the four corners, with
+eight fixed-seed mismatch samples for the spur rows, and holds each figure to
+the specification's limits in signoff/sultrio.limits.toml. signoff/sultrio_core.toml
+checks the drawn core alone: DRC in KLayout and Magic, LVS, and its output
+power at three corners, against signoff/sultrio_core.limits.toml. Only a last line of
 SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: everything that
 fails is on the list in signoff/pending, which CI prints, together with every
 part of the specification that is not built yet.
@@ -92,11 +102,13 @@ part of the specification that is not built yet.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes explained beside the devices |
+| layout/ | the Magic script that draws the core, and the layout picture's generator |
 | benches/ | ngspice decks, their Python post-processing, the centring generator and its output |
-| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance) and plots |
+| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance), plots and the folding of the core's extraction |
 | tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
 
 Python 3.10 or later with numpy, and pytest and matplotlib for tests and plots
-(`pip install ".[test]"`). ngspice 45 and the SKY130 kit under `$PDK_ROOT`.
+(`pip install ".[test]"`). ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`,
+and KLayout for the layout picture.

@@ -118,3 +118,58 @@ The ring's note splits its free-running spread by device group: its loads
 0.59%, the replica bias 0.42% and the cross-coupled pairs 0.35%. The stages
 turn before they reach their levels, so their delay hangs on those PMOS
 conductances near balance.
+
+## Attempt 3: longer ring loads
+
+Change: the ring's PMOS loads and cross-coupled pairs, and their copies in the
+replica, at L 0.25 um with the same W/L (40/0.25 and 80/0.25 um, 2.8 times
+the area), recentred at every corner (`make centring`: VCTRL 0.8042 V at tt).
+The phase buffer is the one of attempt 2. A variant with its tails doubled was
+also run and not taken: at ss_hot its outputs carried a common duty error of
+about 100 ps at the larger ring swing, and pout fell to 9.75 dBm and se to
+16.1% (`signoff sim ... tx --corner ss_hot --samples 0`, schematic ring on the
+folded extraction of the core); its worst spurs at tt were -32.18 and -24.42
+dBc.
+
+Runs at tt as in attempt 2 (`make phases` and its nominal run, schematic):
+
+| Part | skew B | skew C | duty A | duty B | duty C |
+|---|---|---|---|---|---|
+| ring (differential crossings) | 6.4 (-18.0) | 7.5 (-8.2) | 6.8 (12.2) | 12.0 (14.3) | 10.9 (-13.5) |
+| added by the phase buffers | 7.5 (14.7) | 7.5 (21.9) | 4.1 (14.4) | 10.1 (14.2) | 11.2 (15.1) |
+| added by the drivers | 1.9 (0.1) | 2.0 (0.2) | 2.4 (-5.6) | 3.8 (-5.6) | 2.6 (-5.9) |
+| at the core's inputs | 11.5 (-3.2) | 11.3 (13.9) | 10.8 (21.0) | 16.7 (22.9) | 17.6 (-4.3) |
+
+The free-running spread is 0.17% one sigma, inside its 0.25% budget. The ring
+swings 1.13 V a side and reaches its levels, and the ring, bias and input
+buffer take 5.58 mW. With the 8 seeds of the tx bench
+(`signoff sim signoff/sultrio.toml tx --corner tt --samples 8`, schematic chain
+on the folded extraction of the core) spur_fi is met, worst -33.30 dBc, and
+spur_2fi is missed, worst -24.91 dBc with three seeds outside the limit; se is
+21.4 to 21.8% over the seeds.
+
+## Where this leaves the 2fi spur
+
+The 2fi spur follows the duty errors, and after attempt 3 they are 11 to 18 ps
+one sigma at the core's inputs against a budget of 2 ps. Somewhat more than
+half of that (in variance) is the ring's own duty error, and the rest is added
+in the phase buffers, which see each seed's unequal single-ended waveforms. Both come from PMOS
+devices that pull a node up while it slews: the ring's loads and
+cross-coupled pairs, held at short lengths by the headroom at ss_cold, and the
+buffers' followers and pairs. Halving the remaining error needs four times the
+area of those devices again, which costs ring current (se at ss_hot is 18.9%
+with the present sizes, against the 18% limit), or a duty loop on each phase
+at the core's inputs.
+
+The plan's fallback, a frequency-tracking loop, was sketched and not
+completed. It would correct only the free-running spread, which attempt 3
+brought inside its budget. Its phase detector also needs the averages of two
+XOR outputs to agree within about 0.1% of the supply. A charge pump that
+steers one tail current had a 13% offset, because the steering pair sits in
+triode while both XORs are high and its mirror's gain error maps one to one
+onto detuning. Filters made of transmission gates shifted the average of a
+1.14 V input down to 0.65 V, and the specification allows no linear resistor
+(development decks at tt with ideal-edge phase sources).
+
+spur_2fi stays in signoff/pending with its best figure, -24.91 dBc, after
+three recorded attempts.
