@@ -16,8 +16,8 @@ Each stage is a Maneatis cell with full steering:
 |---|---|---|
 | input pair | 40/0.15 um, 4 fingers | steers the whole tail with a few hundred mV of input |
 | tail | 160/2 um, 16 fingers | 320 um2 gives 0.19 mV (3.4 mV um slope), about 0.15% of the current |
-| symmetric loads (diode and vbp device) | 40/0.25 um, 4 fingers | their conductance near balance sets the delay; L 0.25 still leaves ss_cold its headroom, and 10 um2 gives 1.9 mV (5.9 mV um slope); 24/0.15 um in the second cut |
-| cross-coupled PMOS pair | 80/0.25 um, 4 fingers | twice a load, it cancels the diode's conductance at balance and pulls the high side to VDDA; 20 um2 gives 1.3 mV; 48/0.15 um in the second cut |
+| symmetric loads (diode and vbp device) | 24/0.15 um, 4 fingers | minimum length for the lowest PMOS threshold, which ss_cold needs for headroom; 3.6 um2 gives 3.1 mV (5.9 mV um slope) |
+| cross-coupled PMOS pair | 48/0.15 um, 4 fingers | twice a load, it cancels the diode's conductance at balance and pulls the high side to VDDA |
 | injection or dummy pair | 4/0.5 um, tail 40/2 um | a quarter of the main tail; the dummies of stages 2 and 3 have both gates at VDDA |
 | delay capacitor | MIM 8 x 8 um on each output | linear and free of threshold mismatch |
 
@@ -50,11 +50,6 @@ and `en` low stops it with every output at VDDA.
 
 The delay cell's tail gate port (vbn) takes vctrl inside the ring, and its
 tails return to tail_source.
-
-The replica's loads and cross-coupled device follow the ring's sizes. The
-figures below are those of the second cut (24/0.15 and 48/0.15 um), on which
-the split by device group was made; the section "Longer loads" gives the
-present sizes' figures.
 
 ## Figures
 
@@ -184,33 +179,37 @@ skew and duty are 11 to 29 ps one sigma against about 2 ps. See the split
 above. The ring needs to switch hard for its delay to follow C Vsw / I, or the
 frequency-tracking loop of the plan's fallback.
 
-## Longer loads
+## Longer loads, tried and not taken
 
 The split above put most of the spread in the PMOS loads and the
 cross-coupled pairs. With those devices and their replica copies at L 0.25 um
-and the same W/L (40/0.25 and 80/0.25 um, 2.8 times the area), the ring needs
+and the same W/L (40/0.25 and 80/0.25 um, 2.8 times the area), the ring needed
 more tail current for 305 MHz (VCTRL 0.8042 V at tt against 0.7116 V) and
-now swings 1.13 V a side when locked, so it reaches its levels. Over seeds 1
-to 8 at tt (`signoff sim signoff/sultrio.toml phases --corner tt --samples 8`,
-with the phase buffers' tails doubled in that run), the free-running spread
-fell from 0.59% to 0.17% one sigma, inside the 0.25% budget, and the ring's own
-skew and duty sigmas from 12 to 31 ps to 6 to 12 ps. The ring, its bias and
-the input buffer take about 5.6 mW at tt against 2.4 mW. At ss_cold the ring
-still reaches 477 MHz at 1.0 V (centring bench). The spur note records the
-whole-chain figures as its attempt 3.
+swung 1.13 V a side when locked, so it reached its levels. Over seeds 1 to 8
+at tt (`signoff sim signoff/sultrio.toml phases --corner tt --samples 8`) the
+free-running spread fell from 0.59% to 0.17% one sigma, inside the 0.25%
+budget, and the ring's own skew and duty sigmas from 12 to 31 ps to 6 to
+12 ps, for about 5.6 mW in the ring, bias and input buffer against 2.4 mW.
+The whole-chain figures are the spur note's attempt 3.
+
+It was not taken. In the `signoff run signoff/sultrio.toml` on those sizes the
+ring no longer locked 6% above 305 MHz at ss_cold (lock_range_pct 0, a row
+that the present ring meets), and at the crossing slow_hot_high it failed the
+same way. Widening the lock range, for example with a stronger injection
+pair, was not tried.
 
 ## Phase margin read through a wrapped phase
 
-With the longer loads the bias loop's return ratio, taken at vbp_sense,
-starts at 0 degrees at DC and rises through 180 degrees near 20 MHz, below its
-108 MHz crossover at tt. The break at vbp_sense leaves the replica's own path
+With the longer loads of the section above, the bias loop's return ratio,
+taken at vbp_sense, started at 0 degrees at DC and rose through 180 degrees
+near 20 MHz, below its 108 MHz crossover at tt. The break at vbp_sense leaves the replica's own path
 (vbp_sense to the replica's vbp load, the replica node and the amplifier's
 other input) inside the open loop, and that path adds phase. The bench added
 180 degrees to the unwrapped phase and printed pm_deg = 432.7 at tt, which the
 row passed. It now wraps the phase into -180 to 180 degrees first, which gives
 the distance from -1 at the crossover: 72.7, 69.7, 70.3 and 78.4 degrees at
-tt, ss_hot, ss_cold and ff_cold, and 68.7 degrees at the crossing slow_cold_low
-(`signoff sim signoff/sultrio.toml bias_loop --corner C --samples 0`, and
-benches/crossings.toml for the crossing). The closed loop settles in every
-startup run (vbn and vbp within 1% of their final values), which the startup
-bench checks at every corner.
+tt, ss_hot, ss_cold and ff_cold for those sizes
+(`signoff sim signoff/sultrio.toml bias_loop --corner C --samples 0`). The
+closed loop settled in every startup run (vbn and vbp within 1% of their final
+values), which the startup bench checks at every corner. The fix stays for the
+present sizes, whose phase does not pass 180 degrees below the crossover.

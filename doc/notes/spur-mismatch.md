@@ -107,7 +107,8 @@ value in brackets:
 The free-running frequency spread was 0.59% one sigma (11.8% in the first
 cut), and the ring, bias and input buffer took 2.40 mW. Worst of the eight
 seeds: spur_fi -29.93 dBc (one seed outside the limit) and spur_2fi -21.09 dBc
-(five outside). The phase buffers add far more in place than on their own bench
+(five outside) with the schematic core, and -29.83 and -21.00 dBc with the
+folded extraction of the drawn core (same command, after the core was drawn). The phase buffers add far more in place than on their own bench
 (3.5 ps), because the ring's two outputs are not clean complements: the
 buffers see each seed's mismatched single-ended waveforms, not only their
 differential crossing. Doubling the buffers' tails (same runs) moved their
@@ -148,7 +149,14 @@ on the folded extraction of the core) spur_fi is met, worst -33.30 dBc, and
 spur_2fi is missed, worst -24.91 dBc with three seeds outside the limit; se is
 21.4 to 21.8% over the seeds.
 
-## Where this leaves the 2fi spur
+Attempt 3 was not taken. In the `signoff run signoff/sultrio.toml` on these
+sizes the ring no longer locked 6% above 305 MHz at ss_cold (lock_range_pct
+0), a row that attempt 2 meets, and the crossing slow_hot_high failed the same
+way (note "Crossings of the ranges", first run). The transmitter keeps the
+ring of attempt 2. Its spur figures in the README and datasheet come from the
+sign-off run that they name.
+
+## Where this leaves the spur rows
 
 The 2fi spur follows the duty errors, and after attempt 3 they are 11 to 18 ps
 one sigma at the core's inputs against a budget of 2 ps. Somewhat more than
@@ -171,5 +179,6 @@ onto detuning. Filters made of transmission gates shifted the average of a
 1.14 V input down to 0.65 V, and the specification allows no linear resistor
 (development decks at tt with ideal-edge phase sources).
 
-spur_2fi stays in signoff/pending with its best figure, -24.91 dBc, after
-three recorded attempts.
+Both spur rows stay in signoff/pending after three recorded attempts. The best
+figures reached were -33.30 dBc at fi and -24.91 dBc at 2fi (attempt 3, not
+taken); the transmitter as built gives the figures of attempt 2.
