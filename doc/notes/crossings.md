@@ -7,14 +7,16 @@ outside CI, with `make centring-crossings` and `make crossings`. Both use
 benches/crossings.toml, which includes the transmitter configuration and adds
 the four corners below with their own centring values
 (benches/vctrl_crossings.spice). Every run is on the schematic, with the core
-as its folded extraction, and with no mismatch.
+as its folded extraction, and with no mismatch. The tx run at fast_cold_low was
+repeated on its own, because its first run found files of an earlier run in
+its folder and stopped.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Passives | VCTRL (V) |
 |---|---|---|---|---|---|
-| slow_cold_low | ss | 1.62 | -40 | res and cap low | VX_SCL |
-| fast_hot_low | ff | 1.62 | 85 | typical | VX_FHL |
-| slow_hot_high | ss | 1.62 | 85 | res and cap high | VX_SHH |
-| fast_cold_low | ff | 1.98 | -40 | res and cap low | VX_FCL |
+| slow_cold_low | ss | 1.62 | -40 | res and cap low | 0.7627 |
+| fast_hot_low | ff | 1.62 | 85 | typical | 0.6529 |
+| slow_hot_high | ss | 1.62 | 85 | res and cap high | 0.7352 |
+| fast_cold_low | ff | 1.98 | -40 | res and cap low | 0.6784 |
 
 The benches were bias_loop (replica bias), startup (ring, bias and phase
 buffers from a supply ramp), phases (input buffer, ring, phase buffers and
@@ -22,7 +24,24 @@ drivers), sense (core sense gates), tx (the whole chain) and lock_range.
 
 ## Results
 
-RESULTS_FINAL
+| Figure | slow_cold_low | fast_hot_low | slow_hot_high | fast_cold_low |
+|---|---|---|---|---|
+| bias_pm (deg) | 70.0 | 82.7 | 75.9 | 78.8 |
+| startup, start_ns | 0 | 0 | 0 | 0 |
+| ron_error_pct, wrong_branch_states | 0.295, 0 | 0.675, 0 | 0.287, 0 | 0.349, 0 |
+| pout (dBm) | 10.79 | 11.15 | 11.15 | 13.27 |
+| se (%) | 22.24 | 21.42 | 21.76 | 23.77 |
+| fout (MHz) | 915.00 | 915.00 | 915.00 | 915.00 |
+| spur fi / 2fi, no mismatch (dBc) | -36.07 / -32.11 | -38.89 / -33.63 | -42.45 / -30.52 | -51.21 / -35.61 |
+| B / C skew at the core (ps) | -10.9 / 14.5 | -0.1 / 14.7 | -8.4 / 12.8 | -5.6 / 7.5 |
+| lock_range, low / high side (%) | 10 / 8 | 10 / 10 | 8 / 8 | 10 / 10 |
+| ring swing a side (V), free-running error (%) | 0.98, 0.20 | 0.53, 0.004 | 0.84, 0.002 | 0.36, 0.008 |
+
+Every figure meets its row at every crossing, the spurs with no mismatch
+included. The thinnest margins are the 2fi spur at slow_hot_high (0.5 dB) and
+the phase buffers' skew at slow_cold_low, where B and C leave the buffers
+45 and 47 ps later than A does. At fast_cold_low the ring swings only 0.36 V
+a side, as at the sign-off corner ff_cold, and the buffers still resolve it.
 
 ## First run, on the longer ring loads (not taken)
 
