@@ -31,34 +31,42 @@ Circuits and Systems II, 2023), Sections II and III.
 
 ## Results
 
-All figures come from the `signoff run signoff/sultrio.toml` that CI's
-`bash .ci/run` made at commit ead0448, on the schematic netlists (transistors with junction areas and estimated wire loads). The output
-stage is not drawn yet, so none of them is from an extracted layout, although
-the specification binds output power and efficiency on the extracted core.
+All figures come from the `signoff run signoff/sultrio.toml` that `bash .ci/run`
+made at commit 68836ee in a clean clone. The output stage is simulated from its
+drawn layout (extracted, capacitance only, fingers folded back), and the rest
+of the chain from its transistor schematic with junction areas and estimated
+wire loads. signoff labels these rows "on the schematic" because most blocks
+are schematics.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power at 915 MHz (dBm) | at least 10 | 12.46 | 10.75 | 11.36 | 14.03 |
-| System efficiency (%) | at least 18 | 27.7 | 24.7 | 29.1 | 30.6 |
-| Supply power (mW) | at most 120, at tt | 63.7 | 48.0 | 47.1 | 82.5 |
-| Output carrier (MHz) | 914 to 916 | 915.000 | 915.000 | 915.000 | 915.000 |
-| fi spur, no mismatch (dBc) | | -37.2 | -41.6 | -19.2 | -32.4 |
-| 2fi spur, no mismatch (dBc) | | -57.8 | -57.7 | -33.8 | -60.8 |
-| fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-13.8, missed** | | | |
-| 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-14.2, missed** | | | |
-| Output phase error 100 ns after injection (deg) | at most 10 | worst 0.041 over all 24 runs (ff_cold, 300 MHz, start 0) | | | |
-| On-resistance through the sense path against direct (%) | at most 10 | 0.36 | 0.33 | 0.31 | 0.36 |
+| Output power at 915 MHz (dBm) | at least 10 | 12.37 | 10.59 | 11.35 | 13.99 |
+| System efficiency (%) | at least 18 | 23.0 | 20.0 | 24.1 | 26.5 |
+| Supply power (mW) | at most 120, at tt | 74.9 | | | |
+| Output carrier (MHz) | 914 to 916 | 915.000 | 915.000 | 914.999 | 915.000 |
+| fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-29.83, missed** | | | |
+| 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-21.00, missed** | | | |
+| fi spur, no mismatch (dBc) | at most -30 (project row) | -46.26 | -37.92 | -34.45 | -43.22 |
+| 2fi spur, no mismatch (dBc) | at most -30 (project row) | -35.15 | -30.70 | -32.41 | -36.46 |
+| Output phase error 100 ns after injection (deg) | at most 10 | worst 0.033 over all 24 runs (ff_cold, 300 MHz, start 240) | | | |
+| On-resistance through the sense path against direct (%) | at most 10 | 0.32 | 0.29 | 0.29 | 0.34 |
 | Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
-| Replica-bias phase margin (deg) | at least 45 | 84.0 | 82.8 | 85.2 | 85.6 |
-| Start-up after the supply ramp (ns) | at most 1000 | 18.4 | 4.6 | 14.9 | 59.3 |
-| Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | 10 | 6 | 10 |
+| Replica-bias phase margin (deg) | at least 45 | 80.1 | 74.9 | 71.2 | 82.1 |
+| Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 4.9 | 0 |
+| Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | 8 | 8 | 10 |
 
-The spur rows are missed under mismatch and stand in signoff/pending. The ring
-tunes about 0.6% per mV of VCTRL, so offsets in its replica bias detune it.
-The notes in doc/notes/ give the analysis. At ss_cold with no mismatch, B and
-C come 61 and 69 ps late because the ring runs close to where it stops. The
-specification holds the spurs at typical only, but this is the next thing to
-mend.
+The drawn core alone (`signoff run signoff/sultrio_core.toml`, same CI run)
+passes DRC in KLayout and Magic and LVS, and gives 12.36, 10.57 and 13.98 dBm
+at tt, ss_hot and ff_cold into the L-match and 50 ohm. It is 66,066 um2 with
+8,768 fF of wiring capacitance.
+
+The spur rows under mismatch are missed and stand in signoff/pending after
+three recorded attempts (design note "Spurs under mismatch"). The revised ring
+takes its frequency from the tail current, and its free-running spread fell
+from 11.8% to 0.59% one sigma, but the ring's PMOS loads and the phase buffers
+still give 16 to 37 ps one sigma of skew and duty at the core's inputs against
+a budget of 2 ps. The crossings of the ranges were run once outside CI
+(design note "Crossings of the ranges") and met every row.
 
 ## Commands
 

@@ -46,31 +46,39 @@ least 350 MHz within the search range of 0.6 to 1.0 V.
 
 ## Performance
 
-From the `signoff run signoff/sultrio.toml` that CI made at commit ead0448,
-schematic, with a 305 MHz clock
-through 50 ohm (100 ps edges) and RFOUT AC-coupled (100 pF) into 50 ohm,
-measured over the last 24 input cycles of 200 ns.
+From the `signoff run signoff/sultrio.toml` that CI's `bash .ci/run` made at
+commit 68836ee, with the core from its folded extraction and the rest of the
+chain from its schematic, a 305 MHz clock through 50 ohm (100 ps edges) and
+RFOUT AC-coupled (100 pF) into 50 ohm, measured over the last 24 input cycles
+of 200 ns.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Output power (dBm) | 12.46 | 10.75 | 11.36 | 14.03 |
-| Supply power, all supplies (mW) | 63.7 | 48.0 | 47.1 | 82.5 |
-| of which VDDPA / VDDD / VDDA (mW) | 37.0 / 26.1 / 0.61 | 26.8 / 20.6 / 0.62 | 27.7 / 19.0 / 0.31 | 49.4 / 32.6 / 0.60 |
-| System efficiency (%) | 27.7 | 24.7 | 29.1 | 30.6 |
-| fi / 2fi spur, no mismatch (dBc) | -37.2 / -57.8 | -41.6 / -57.7 | -19.2 / -33.8 | -32.4 / -60.8 |
-| B / C skew against A at the core (ps) | 0.8 / -7.9 | -1.2 / -4.8 | 60.8 / 68.7 | 6.6 / -12.6 |
-| A / B / C high time less half a period (ps) | -19.7 / -18.3 / -19.2 | -19.7 / -18.9 / -20.3 | 2.3 / -21.6 / 9.7 | -18.7 / -20.3 / -18.1 |
-| Replica-bias phase margin (deg) / crossover (MHz) | 84.0 / 23.3 | 82.8 / 32.0 | 85.2 / 12.4 | 85.6 / 10.4 |
-| Start-up after a 1 us supply ramp (ns) | 18.4 | 4.6 | 14.9 | 59.3 |
-| Lock range tested at 6, 8 and 10% (low / high side, %) | 10 / 10 | 10 / 10 | 10 / 6 | 10 / 10 |
+| Output power (dBm) | 12.37 | 10.59 | 11.35 | 13.99 |
+| Supply power, all supplies (mW) | 74.9 | 57.3 | 56.5 | 94.5 |
+| of which VDDPA / VDDD / VDDA (mW) | 41.0 / 31.4 / 2.40 | 29.6 / 25.2 / 2.42 | 30.2 / 23.7 / 2.63 | 54.8 / 38.2 / 1.53 |
+| System efficiency (%) | 23.0 | 20.0 | 24.1 | 26.5 |
+| fi / 2fi spur, no mismatch (dBc) | -46.3 / -35.2 | -37.9 / -30.7 | -34.5 / -32.4 | -43.2 / -36.5 |
+| B / C skew against A at the core (ps) | -3.1 / 10.2 | -11.7 / 10.1 | -3.6 / 22.4 | -1.5 / 10.6 |
+| A / B / C high time less half a period (ps) | 5.3 / 14.8 / -8.0 | 6.0 / 12.0 / -23.7 | 33.0 / 37.4 / 8.8 | 6.2 / 15.5 / -4.8 |
+| Replica-bias phase margin (deg) / crossover (MHz) | 80.1 / 46.8 | 74.9 / 69.7 | 71.2 / 44.1 | 82.1 / 14.7 |
+| Start-up after a 1 us supply ramp (ns) | 0 | 0 | 4.9 | 0 |
+| Lock range tested at 6, 8 and 10% (%) | 10 | 8 | 8 | 10 |
 
-The output carrier is 915.000 MHz at every corner. After injection starts the
-carrier phase is within 0.041 deg of its final value from 100 ns on, in all 24
-runs (300 and 310 MHz, three start phases, four corners).
+Start-up counts from the end of the supply ramp, so 0 ns means that the ring,
+its bias and the phase buffers already ran within 1% of their final period and
+bias when the ramp ended. The output carrier is 915.000 MHz at every corner
+(914.999 at ss_cold). After injection starts the carrier phase is within
+0.033 deg of its final value from 100 ns on, in all 24 runs (300 and 310 MHz,
+three start phases, four corners).
 
-With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -13.8 dBc and
-the 2fi spur -14.2 dBc, against -30 dBc in the specification. This is the main
-open item of this release.
+With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -29.83 dBc
+and the 2fi spur -21.00 dBc, against -30 dBc in the specification. Over those
+seeds the phases at the core's inputs carry 27 and 16 ps one sigma of skew
+(B, C) and 24 to 37 ps of duty error. This is the main open item of this
+release. The crossings of the ranges (slow and cold with the passives low,
+fast and hot at 1.62 V, and each slow and fast corner with the other passives)
+were run once outside CI and met every row.
 
 ## Output
 
@@ -124,13 +132,14 @@ every state. Until the sequencer exists, that bench drives the sequencer's
 outputs from sources.
 
 Branch on-resistance at 10 mA, read through the sense path and at the branch's
-own nodes (sense bench, same run):
+own nodes (sense bench, in the run of the performance table, on the drawn
+core's extraction):
 
 | Branch | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| PU1, PU2, PU3 sensed / direct (ohm) | 4.518 / 4.511 | 5.778 / 5.769 | 5.823 / 5.814 | 3.651 / 3.645 |
-| PD1, PD2, PD3 sensed / direct (ohm) | 3.085 / 3.085 | 4.368 / 4.368 | 3.085 / 3.084 | 1.931 / 1.936 |
-| Worst error, branch or either device (%) | 0.36 | 0.33 | 0.31 | 0.36 |
+| PU1, PU2, PU3 sensed / direct (ohm) | 4.518 / 4.511 | 5.778 / 5.769 | 5.823 / 5.814 | 3.652 / 3.645 |
+| PD1, PD2, PD3 sensed / direct (ohm) | 3.084 / 3.085 | 4.368 / 4.368 | 3.085 / 3.084 | 1.929 / 1.935 |
+| Worst error, branch or either device (%) | 0.32 | 0.29 | 0.29 | 0.34 |
 
 ## Area
 

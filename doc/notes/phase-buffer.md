@@ -40,7 +40,7 @@ The three buffers draw 1.54 mW at tt, against about 1.5 mW in the budget.
 
 benches/pbuf.sp drives inp and inn from two complementary piecewise-linear sources through 2 kohm each, with 5 fF of wire on each input. Each side swings from vdd down by `swing` (0.7 V) with 10 to 90% edges of `edge` (150 ps) at 305 MHz. The sources start at their mid level, as the ring does, and the first edge is a half step. vbn comes from a diode-connected NMOS (L = 1, W = 200 um) fed with 800 uA. It is that wide because its own mismatch would otherwise move the buffer's tail currents. At 20 um it added 2.9 ps to the rise-delay sigma of the 8 samples, and the ring's vbn is common to all three buffers, so such an error makes no spur. The output carries one NAND2 input (nfet and pfet 1/0.15 um) and 10 fF of wire.
 
-The deck prints rise_ps and fall_ps (delay from the inp = inn crossing to out at vdd/2, averaged over four cycles after 5 periods), duty_ps (fall minus rise, the change of the high time), cin_inp_ff and cin_inn_ff (charge drawn through each source resistor over one falling edge, over the swing, less the 5 fF of wire), idd_ua and the output extremes. The bench is not yet listed in signoff/sultrio.toml, so the runs below used a configuration that includes signoff/sultrio.toml and adds `[[bench]] name = "pbuf", deck = "benches/pbuf.sp"`, with commands of the form `signoff sim CONFIG pbuf --corner tt --samples 8`.
+The deck prints rise_ps and fall_ps (delay from the inp = inn crossing to out at vdd/2, averaged over four cycles after 5 periods), duty_ps (fall minus rise, the change of the high time), cin_inp_ff and cin_inn_ff (charge drawn through each source resistor over one falling edge, over the swing, less the 5 fF of wire), idd_ua and the output extremes. The runs below used a configuration that included signoff/sultrio.toml and added the bench, with commands of the form `signoff sim CONFIG pbuf --corner tt --samples 8`. The bench is now listed in signoff/sultrio.toml, with no row, so `signoff sim signoff/sultrio.toml pbuf --corner tt --samples 8` repeats them.
 
 ## Results
 
@@ -108,7 +108,7 @@ The buffer has been run only against ideal sources here. The full-swing ring was
 
 ## Against the present ring
 
-The present ring (0.25 to 0.31 V of swing) is not the buffer's input, and it was run only to see that nothing breaks. The startup bench passes at tt with the new buffer (`signoff sim signoff/sultrio.toml startup --corner tt --samples 0`, start_ns = 20.54, final period 2570 ps). The tx bench at tt (`signoff sim signoff/sultrio.toml tx --corner tt --samples 0`) stops in its post-processing because A rises every 2.58 ns. The new buffer loads each ring output with about 7 fF instead of the previous 68 fF, so the ring runs near 390 MHz at the VCTRL that was centred for the old load. The centring values must be generated again with the new buffer and the new ring.
+The first-cut ring (0.25 to 0.31 V of swing) is not the buffer's input, and it was run only to see that nothing breaks. The startup bench passes at tt with the new buffer (`signoff sim signoff/sultrio.toml startup --corner tt --samples 0`, start_ns = 20.54, final period 2570 ps). The tx bench at tt (`signoff sim signoff/sultrio.toml tx --corner tt --samples 0`) stops in its post-processing because A rises every 2.58 ns. The new buffer loads each ring output with about 7 fF instead of the previous 68 fF, so the ring runs near 390 MHz at the VCTRL that was centred for the old load. The centring values were generated again with the new buffer and the revised ring before any whole-chain figure in the datasheet was taken.
 
 ## Design failures
 
