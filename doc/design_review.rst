@@ -162,8 +162,11 @@ configuration, after the first transistor cut.
        amplifier offset and 0.65% with 2/0.15 um replica loads.
      - degrades spur margin
      - One 0.25% budget: mirror 0.15%, tails 0.2%, loads 0.2% a stage, vbp
-       0.1% (1.6 mV). The amplifier inputs and replica loads are sized from
-       the mismatch slope for it.
+       0.1% (1.6 mV). VCTRL drives the tails directly, so there is no mirror
+       term, and the amplifier inputs are 54 um2 each (0.8 mV). The replica
+       loads stay at the ring's 24/0.15 um (3.1 mV), and the measured spread
+       is 0.59% one sigma, so the budget is not met (spur note, attempts 2
+       and 3).
      - spur_fi and spur_2fi rows; ``make phases`` prints the free-running
        spread and each part's skew and duty sigma
    * - 11
