@@ -1,5 +1,7 @@
 * sultrio_phase_buffer
 .subckt sultrio_phase_buffer inp inn vbn out vddd vss
+* Currents below are for 4 uA/um on vbn at L 1. The ring gives 3.25 uA/um at tt and 1.76 uA/um
+* at ff_cold, so every branch here runs about 20% and 55% lower there.
 
 * level shift
 * The ring's outputs sit at the top of the supply. An NMOS pair there leaves no room for PMOS loads
