@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot seq seq-netlist flow
 
 all: test
 
@@ -83,6 +83,29 @@ layout-plot:
 
 core:
 	$(SIGNOFF) sim signoff/sultrio_core.toml core --corner $(CORNER) --samples 0
+
+# sequencer: RTL testbench, gate netlist for the transistor benches, and its flow
+seq:
+	$(SIGNOFF) sim $(CONFIG) seq --corner tt
+
+FLOW_HOME ?= /opt/orfs/flow
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SEQ_SYNTH := build/seq/results/sky130hd/sultrio_seq/base/1_2_yosys.v
+SEQ_PORTS := tck rst_n test en ring_en force_en force2 force1 force0 \
+    sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd vss
+
+# The flow's own synthesis alone. MAKEFLAGS is cleared so that our variables stay out of it.
+seq-netlist:
+	rm -rf build/seq
+	env MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	    WORK_HOME=$(CURDIR)/build/seq SULTRIO_ROOT=$(CURDIR) $(CURDIR)/$(SEQ_SYNTH)
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	    read_verilog $(SEQ_SYNTH); hierarchy -top sultrio_seq; write_json build/seq/sultrio_seq.json"
+	$(PYTHON) -m sultrio.gates build/seq/sultrio_seq.json $(HD)/spice/sky130_fd_sc_hd.spice \
+	    build/seq/sultrio_seq.spice --top sultrio_seq --ports "$(SEQ_PORTS)"
+
+flow:
+	bash flow/run.sh
 
 plots:
 	$(PYTHON) -m sultrio.plots

@@ -9,9 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from sultrio import measure
 from sultrio.waveform import read_wrdata
 
-FIRST_STATE = 10e-9
-STATE = 20e-9
-SAMPLE = 18e-9
+# share of each state's window at which it is read
+SAMPLE = 0.9
 
 # state, A B C, branch, pull-up, gates of the branch (the core's inverted phases)
 STATES = [
@@ -45,17 +44,19 @@ def main():
     def at(name, time):
         return float(np.interp(time, t, w[name]))
 
+    windows = measure.state_windows(t, w["v(test)"], w["v(tck)"], vdd / 2, len(STATES))
+
     errors = {}
     wrong = 0
-    for k, (_, branch, pull_up, _) in enumerate(STATES):
-        ts = FIRST_STATE + k * STATE + SAMPLE
+    for (start, end), (_, branch, pull_up, _) in zip(windows, STATES):
+        ts = start + SAMPLE * (end - start)
         current = abs(at("i(vammeter)", ts))
         rail = at("v(vddpa)", ts) if pull_up else 0.0
-        mid = at(f"v(xtx.xcore.mid_{branch})", ts)
-        drn = at("v(xtx.drn)", ts)
+        mid = at(f"v(xtop.xtx.xcore.mid_{branch})", ts)
+        drn = at("v(xtop.xtx.drn)", ts)
         sns_mid = at("v(sns_mid)", ts)
         sns_drn = at("v(sns_drn)", ts)
-        gates = {name: at(f"v(xtx.xcore.{name})", ts) for name in ("ab", "bb", "cb")}
+        gates = {name: at(f"v(xtop.xtx.xcore.{name})", ts) for name in ("ab", "bb", "cb")}
 
         # a state that turns on another branch has no on-resistance of its own to read
         if branches_on(gates, vdd) != {branch}:

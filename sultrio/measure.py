@@ -348,6 +348,26 @@ def lock_figures(times, phases, t_inj, settle_window_s, limit_deg, final_span_s)
 
 # Sense path
 
+def state_windows(t, test, tck, level, count):
+    """(start, end) of each of count test states, from the tester's own waveforms.
+
+    The first state runs from TEST's rise to the next rising TCK, and each
+    later state from one rising TCK to the next. TEST must rise exactly once.
+    """
+    if int(count) != count or count < 1:
+        raise ValueError(f"count must be a whole number of at least 1, got {count!r}")
+    entries = crossings(t, test, level, "rise")
+    if entries.size != 1:
+        raise ValueError(f"TEST rises {entries.size} times through {level:.6g}, once expected")
+    edges = crossings(t, tck, level, "rise")
+    edges = edges[edges > entries[0]]
+    if edges.size < count:
+        raise ValueError(f"{edges.size} rising TCK edges after TEST rises, "
+                         f"{int(count)} are needed to close {int(count)} states")
+    bounds = np.concatenate(([entries[0]], edges[:int(count)]))
+    return [(float(start), float(end)) for start, end in zip(bounds[:-1], bounds[1:])]
+
+
 def on_resistance(v_high, v_low, current, min_current=1e-6, signed=False):
     """Branch resistance (v_high - v_low)/current in ohms.
 
