@@ -1,4 +1,4 @@
-# sultrio_seq on sky130hd, run by flow/run.sh with SULTRIO_ROOT set
+# sultrio_seq on sky130hd; flow/run.sh and make seq-netlist set SULTRIO_ROOT
 export DESIGN_NAME = sultrio_seq
 export PLATFORM = sky130hd
 export SYNTH_HDL_FRONTEND = slang
@@ -18,4 +18,6 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
+
+# The port buffers default to a delay cell (clkdlybuf4s15_1) here.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2

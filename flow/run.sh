@@ -1,6 +1,10 @@
 #!/usr/bin/env bash
 # Stock flow of sultrio_seq in build/flow, then its derated slack at each corner alone
 set -euo pipefail
+
+# variables given to our own make must not reach the flow's
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 root=$(pwd)
 work=$root/build/flow
 design=sky130hd/sultrio_seq/base
@@ -24,4 +28,6 @@ for corner in slow fast; do
         openroad -exit -no_init "$root/flow/timing.tcl" > "$work/timing_$corner.log"
 done
 
+# the figures are read only against the sources that made them
+sha256sum rtl/sultrio_seq.sv flow/config.mk flow/sultrio_seq.sdc flow/timing.tcl > "$work/sources.sha256"
 echo "flow took $(( $(date +%s) - start )) s"

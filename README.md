@@ -26,7 +26,7 @@ Circuits and Systems II, 2023), Sections II and III.
                       │ core: final inverters, 3 PU stacks, 3 PD stacks,     │
                       │ sense gates                                DRN ──────┼─► L (Q 15) ─► RFOUT
                       └────────────────────────┬─────────────────────────────┘   MIM shunt ┘
- TEST, TCK, RST_N, EN ─► sequencer (not built) ┘ ring_en, force, sel        SNS_MID, SNS_DRN
+ TEST, TCK, RST_N, EN ─► sequencer (logic) ───┘ ring_en, force, sel        SNS_MID, SNS_DRN
 ```
 
 ## Results
@@ -92,6 +92,9 @@ Other targets, each at `CORNER=tt` unless another is given:
 | `make centring` | regenerates benches/vctrl.spice through the centring bench |
 | `make centring-crossings`, `make crossings` | the same for the crossings of the ranges, and each block's shortest bench at those crossings (outside CI) |
 | `make test`, `make plots` | pytest alone; the datasheet plots (after `make tx lock-plots`) |
+| `make seq` | the sequencer's RTL testbench in Icarus |
+| `make seq-netlist` | synthesises the sequencer and writes its gates as SPICE (build/seq/sultrio_seq.spice), which every bench on sultrio_top needs |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and times it at the slow and fast corners |
 
 ## Sign-off
 
@@ -109,14 +112,16 @@ part of the specification that is not built yet.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, sizes explained beside the devices |
+| cells/ | one SPICE subcircuit a block, sizes explained beside the devices, and the top level |
+| rtl/, tb/, flow/ | the SystemVerilog sequencer, its testbench, and its flow configuration, SDC and scripts |
 | layout/ | the Magic script that draws the core, and the layout picture's generator |
 | benches/ | ngspice decks, their Python post-processing, the centring generator and its output |
-| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance), plots and the folding of the core's extraction |
+| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance), plots, the folding of the core's extraction, the sequencer's SPICE netlist and its flow figures |
 | tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
 
 Python 3.10 or later with numpy, and pytest and matplotlib for tests and plots
 (`pip install ".[test]"`). ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`,
-and KLayout for the layout picture.
+and KLayout for the layout picture. The sequencer needs Icarus Verilog, Yosys and
+the OpenROAD flow scripts under `$FLOW_HOME`.

@@ -16,7 +16,7 @@ transistor schematic with estimated wire loads.
 | VCTRL | in | ring control voltage, set for each corner to centre the free-running ring on 305 MHz (table below) |
 | RFOUT | out | after the L-match, DC at about VDD/2; AC-couple the 50 ohm load |
 | EN | in | transmit enable; low stops the ring and holds the output low |
-| TEST, TCK, RST_N | in | test mode request, tester clock up to 50 MHz, reset (sequencer not built yet) |
+| TEST, TCK, RST_N | in | test mode request, tester clock up to 50 MHz, reset of the test sequence |
 | SNS_MID, SNS_DRN | out | Kelvin sense of the selected stack's middle node and of the drain |
 | VDDPA | supply | output stacks |
 | VDDD | supply | phase buffers, drivers, final inverters, sense gates |
@@ -99,6 +99,11 @@ antenna.
 
 In test mode the sequencer stops the ring, forces the drivers and steps the
 forced A, B and C through the six states below, one state per rising TCK edge.
+Raising TEST shows state 1 at once, and state 6 is followed by state 1. RST_N
+low returns to state 1 and holds it. EN is ignored while TEST is high, and
+RST_N while TEST is low. TEST, RST_N and EN may change at any time against TCK.
+With TEST low and EN low the drivers are held in state 2 (output low), so
+entering test mode from there changes only C.
 Each state turns exactly one branch on. The tester forces about 10 mA of DC
 current through RFOUT, sinking it in pull-up states and sourcing it in
 pull-down states, and reads SNS_MID and SNS_DRN with a DC voltmeter of at
@@ -128,9 +133,9 @@ and for a pull-down branch with I pushed into RFOUT:
     R_drain  = (V(SNS_DRN) - V(SNS_MID)) / I
 
 The procedure runs TCK at 1 MHz and settles each reading for at least 500 ns.
-The sense bench runs the same states at 20 ns each, with the current reversed at
-every state. Until the sequencer exists, that bench drives the sequencer's
-outputs from sources.
+The sense bench runs the same states at 20 ns each (TCK at 50 MHz), with the
+current reversed at every state. It simulates the sequencer's synthesised
+gates in the top level, driven by 50 ohm tester sources.
 
 Branch on-resistance at 10 mA, read through the sense path and at the branch's
 own nodes (sense bench, in the run of the performance table, on the drawn
