@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot seq seq-netlist flow
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow
 
 all: test
 
@@ -32,6 +32,18 @@ lock-plots:
 	        --at fin=300e6 --at inj_phase=$$phase || exit 1; \
 	    cp $$(find build/plots/lock_$$phase -name lock.dat | head -n 1) build/plots/lock_$$phase.dat; \
 	done
+
+# mode changes on the top level (EN, TEST, REFCLK), each once outside CI, three at a time;
+# needs make layout fold seq-netlist first
+MODES := modes_en modes_test modes_refclk
+modes:
+	mkdir -p build/modes
+	for bench in $(MODES); do echo $$bench; done | \
+	    xargs -P 3 -I{} sh -c '/usr/bin/time -f "{} $(CORNER): %U s CPU" \
+	        $(SIGNOFF) sim $(CONFIG) {} --corner $(CORNER) --samples 0 \
+	        --out build/modes/{}-$(CORNER) > build/modes/{}-$(CORNER).log 2>&1'; \
+	status=$$?; for bench in $(MODES); do cat build/modes/$$bench-$(CORNER).log; done | \
+	    grep -v "^Not a sign-off"; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

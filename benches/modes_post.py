@@ -1,0 +1,279 @@
+"""Figures of the mode-change benches: shoot-through, static current, forced states and relock."""
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from sultrio import measure, stage
+from sultrio.waveform import read_wrdata
+
+F_IN = 305e6
+SETTLE = 100e-9
+FINAL_SPAN = 20e-9
+LIMIT_DEG = 10.0
+STEADY_SPAN = 20e-9
+STATIC_SPAN = 5e-9
+GUARD = 0.25
+CORE = "v(xtop.xtx.xcore.{})"
+NETS = ["ab", "bb", "cb"] + [stack[3] for stack in stage.STACKS.values()]
+
+TABLE_DECK = """* drain-side devices of the output stage, current into drn against their node voltages
+.lib {lib} {process}
+.temp {temp}
+vg_n gate_n 0 0
+vd_n drain_n 0 0
+vs_n source_n 0 0
+xn drain_n gate_n source_n 0 {nmos}
+vg_p gate_p 0 0
+vd_p drain_p 0 0
+vs_p source_p 0 0
+vb_p body_p 0 {vdd}
+xp drain_p gate_p source_p body_p {pmos}
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+{sweeps}
+quit 0
+.endc
+.end
+"""
+
+SWEEP = """alter vs_{kind} dc = {source:.6f}
+dc vd_{kind} {drain_low:.6f} {drain_high:.6f} {drain_step:.6f} vg_{kind} {gate_low:.6f} {gate_high:.6f} {gate_step:.6f}
+let current = {sign}i(vd_{kind})
+wrdata {kind}_{index:02d}.dat v(drain_{kind}) v(gate_{kind}) v(source_{kind}) current"""
+
+
+def device_tables(run, vdd):
+    """DC tables of the core's stack devices at this run's process and temperature.
+
+    Every grid holds 0 and vdd, so devices at a rail are read on a grid line.
+    """
+    core = Path("cells/sultrio_core.spice").read_text()
+    devices = {"n": " ".join(stage.stack_device(core, "mid_pd1")),
+               "p": " ".join(stage.stack_device(core, "mid_pu1"))}
+    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not lib.is_file():
+        raise SystemExit(f"error: no model library at {lib}")
+
+    step = vdd / 36
+    grid = {"gate_low": -4 * step, "gate_high": 40.5 * step, "gate_step": step,
+            "drain_low": -15 * step / 2.5, "drain_high": 105.5 * step / 2.5, "drain_step": step / 2.5}
+    sweeps = [SWEEP.format(kind=kind, source=index * step, index=index + 6,
+                           sign="-" if kind == "n" else "", **grid)
+              for kind in devices for index in range(-6, 43)]
+
+    folder = Path(run) / "stage_iv"
+    folder.mkdir(exist_ok=True)
+    for old in folder.glob("*.dat"):
+        old.unlink()
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "iv.sp").write_text(TABLE_DECK.format(
+        lib=lib, process=os.environ["SIGNOFF_PROCESS"], temp=os.environ["SIGNOFF_TEMP"],
+        nmos=devices["n"], pmos=devices["p"], vdd=vdd, sweeps="\n".join(sweeps)))
+    done = subprocess.run(["ngspice", "-b", "iv.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "iv.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SystemExit(f"error: the device table run failed, see {folder / 'iv.log'}")
+    return tuple(stage.DeviceTable.read(sorted(folder.glob(f"{kind}_*.dat"))) for kind in "np")
+
+
+class Record:
+    def __init__(self, run, vdd):
+        self.vdd = vdd
+        self.w = read_wrdata(os.path.join(run, "modes.dat"))
+        self.t = self.w["time"]
+        self.nets = {name: self.w[CORE.format(name)] for name in NETS}
+        self.nets["drn"] = self.w["v(xtop.xtx.drn)"]
+        nmos, pmos = device_tables(run, vdd)
+        rail, drain = stage.stack_currents(self.nets, vdd, nmos, pmos)
+        self.through = stage.shoot_through(stage.through_currents(rail, drain))
+        self.pullup = sum(rail[name] for name in rail if name.startswith("pu"))
+        self.supplies = {"vddpa": -self.w["i(vpa)"], "vddd": -self.w["i(vdd)"],
+                         "vdda": -self.w["i(vda)"], "vccd": -self.w["i(vcc)"]}
+
+    def edges(self, name, edge):
+        return measure.crossings(self.t, self.w[name], self.vdd / 2, edge)
+
+    def at(self, name, when):
+        return float(np.interp(when, self.t, self.w[name]))
+
+    def peak_ma(self, t0, t1):
+        return stage.peak(self.t, self.through, t0, t1)[0] * 1e3
+
+    def static(self, label, t1):
+        """Figures of a static state over the STATIC_SPAN before t1."""
+        t0 = t1 - STATIC_SPAN
+        for supply, current in self.supplies.items():
+            print(f"{label}_{supply}_ua = {stage.mean(self.t, current, t0, t1) * 1e6:.3f}")
+        on = stage.conducting({name: np.array([float(np.interp(t1, self.t, self.nets[name]))])
+                               for name in NETS}, self.vdd, GUARD)
+        print(f"{label}_branches_on = {sum(int(flag[0]) for flag in on.values())}")
+        state = stage.forced_state(*(self.at(f"v(xtop.xtx.{phase})", t1) for phase in "abc"),
+                                   self.vdd)
+        print(f"{label}_state = {state}")
+        return state
+
+    def steady(self, t1):
+        """Shoot-through and supply current over the steady transmission before t1."""
+        t0 = t1 - STEADY_SPAN
+        steady_ma = self.peak_ma(t0, t1)
+        print(f"steady_peak_ma = {steady_ma:.2f}")
+
+        # The table's pull-up current must carry what VDDPA delivers, on average over whole cycles.
+        t0 = t1 - math.floor(STEADY_SPAN * F_IN) / F_IN
+        table = stage.mean(self.t, self.pullup, t0, t1)
+        supply = stage.mean(self.t, self.supplies["vddpa"], t0, t1)
+        print(f"steady_vddpa_ma = {supply * 1e3:.3f}")
+        print(f"table_check_pct = {measure.error_pct(table, supply):.2f}")
+        return steady_ma
+
+    def change(self, label, t0, t1, steady_ma):
+        peak_ma = self.peak_ma(t0, t1)
+        print(f"{label}_peak_ma = {peak_ma:.2f}")
+        print(f"{label}_peak_ratio = {peak_ma / steady_ma:.3f}")
+
+    def relock(self, label, t_start):
+        """Lock after the ring restarts at t_start, judged as the lock row judges it."""
+        out = self.w["v(load)"]
+        times, phases = measure.carrier_phase_track_deg(self.t, out, 3 * F_IN, F_IN, 0.0,
+                                                        t_start, self.t[-1])
+        figures = measure.lock_figures(times, phases, t_start, SETTLE, LIMIT_DEG, FINAL_SPAN)
+        print(f"{label}_phase_error_deg = {figures['phase_error_deg']:.4g}")
+        if math.isfinite(figures["settle_ns"]):
+            print(f"{label}_settle_ns = {figures['settle_ns']:.2f}")
+        else:
+            print(f"{label}_unsettled = 1")
+        return figures["final_deg"]
+
+    def carrier_phase_deg(self, t1):
+        """Carrier phase over the steady span before t1, against the same grid as relock."""
+        t0 = t1 - math.floor(STEADY_SPAN * F_IN) / F_IN
+        return float(np.angle(measure.tone(self.t, self.w["v(load)"], 3 * F_IN, t0, t1), deg=True))
+
+    def ring_stop(self, label, t_stop, t_end):
+        """Phase-buffer edges after the ring has had 5 ns to stop, and the drain's settling."""
+        late = self.edges("v(xtop.xtx.pha)", "rise")
+        print(f"{label}_ring_edges = {np.count_nonzero((late > t_stop + 5e-9) & (late < t_end))}")
+        swing = np.abs(self.w["v(xtop.xtx.ap)"] - self.w["v(xtop.xtx.an)"])
+        print(f"{label}_ring_swing_mv = {stage.peak(self.t, swing, t_end - STATIC_SPAN, t_end)[0] * 1e3:.2f}")
+
+
+def en_case(r):
+    falls = r.edges("v(en)", "fall")
+    rises = r.edges("v(en)", "rise")
+    if falls.size != 1 or rises.size != 2:
+        raise SystemExit(f"error: EN has {falls.size} falls and {rises.size} rises, expected 1 and 2")
+    t_off, t_on = falls[0], rises[1]
+
+    steady_ma = r.steady(t_off)
+    before = r.carrier_phase_deg(t_off)
+    r.change("stop", t_off, t_on, steady_ma)
+    r.ring_stop("stop", t_off, t_on)
+    drain_low = stage.last_outside(r.t, r.w["v(xtop.xtx.drn)"], -r.vdd, 0.1 * r.vdd, t_off, t_on)
+    print(f"stop_drain_ns = {(drain_low - t_off) * 1e9:.2f}")
+    r.static("stop", t_on)
+
+    r.change("restart", t_on, r.t[-1], steady_ma)
+    after = r.relock("restart", t_on)
+    print(f"restart_phase_shift_deg = {measure.wrap(after - np.mod(-before, 360), 360):.2f}")
+
+
+def test_case(r):
+    entries = r.edges("v(test)", "rise")
+    exits = r.edges("v(test)", "fall")
+    if entries.size != 1 or exits.size != 1:
+        raise SystemExit(f"error: TEST has {entries.size} rises and {exits.size} falls, expected 1 each")
+    t_entry, t_exit = entries[0], exits[0]
+    steps = r.edges("v(tck)", "rise")
+    steps = steps[(steps > t_entry) & (steps < t_exit)]
+    if steps.size < 1:
+        raise SystemExit("error: no rising TCK edge while TEST is high")
+
+    steady_ma = r.steady(t_entry)
+    r.change("test", t_entry, t_exit, steady_ma)
+    r.ring_stop("test", t_entry, steps[0])
+
+    # states 1, 2, 3 ... from TEST entry, each read at the end of its TCK period
+    ends = np.append(steps, t_exit)
+    wrong = 0
+    for index, end in enumerate(ends, start=1):
+        state = r.static(f"state{index}", end)
+        wrong += state != index
+    print(f"test_states_wrong = {wrong}")
+
+    r.change("exit", t_exit, r.t[-1], steady_ma)
+    r.relock("exit", t_exit)
+
+
+def refclk_case(r):
+    rises = r.edges("v(refclk)", "rise")
+    gaps = np.diff(rises)
+    index = int(np.argmax(gaps))
+    if gaps[index] < 10 / F_IN:
+        raise SystemExit("error: REFCLK never stops for 10 cycles")
+    t_stop, t_restart = rises[index] + 1 / F_IN, rises[index + 1]
+
+    steady_ma = r.steady(t_stop)
+    locked = {name: stage.mean(r.t, current, t_stop - STEADY_SPAN, t_stop)
+              for name, current in r.supplies.items()}
+    r.change("free", t_stop, t_restart, steady_ma)
+
+    # free-running carrier after 20 ns without injection, over whole carrier cycles
+    t0 = t_stop + 20e-9
+    carrier = measure.frequency(r.t, r.w["v(load)"], 0.0, t0, t_restart, group=3)
+    print(f"free_mhz = {carrier / 3e6:.3f}")
+    t1 = t0 + math.floor((t_restart - t0) * carrier / 3) * 3 / carrier
+    print(f"free_pout_dbm = {measure.power_dbm(r.t, r.w['v(load)'], carrier, 50.0, t0, t1):.3f}")
+    for name, current in r.supplies.items():
+        change = stage.mean(r.t, current, t0, t1) - locked[name]
+        print(f"free_{name}_change_ua = {change * 1e6:.2f}")
+
+    r.change("restart", t_restart, r.t[-1], steady_ma)
+    r.relock("restart", t_restart)
+
+
+def check_case(r):
+    """The node-voltage estimate against the schematic devices' own channel currents."""
+    devices = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "devices.dat"))
+    if devices["time"].shape != r.t.shape or np.ptp(devices["time"] - r.t) > 0:
+        raise SystemExit("error: devices.dat and modes.dat have other time points")
+    rail, drain = {}, {}
+    for index, name in enumerate(stage.STACKS):
+        kind = "pfet" if name.startswith("pu") else "nfet"
+        sign = -1.0 if kind == "pfet" else 1.0
+        number = 11 + 2 * index
+        for side, device in ((drain, number), (rail, number + 1)):
+            side[name] = sign * devices[f"@m.xtop.xtx.xcore.xm{device}.msky130_fd_pr__{kind}_01v8[id]"]
+    through = stage.shoot_through(stage.through_currents(rail, drain))
+
+    t_off = r.edges("v(en)", "fall")[0]
+    t_on = r.edges("v(en)", "rise")[-1]
+    for label, t0, t1 in (("steady", t_off - STEADY_SPAN, t_off), ("stop", t_off, t_on),
+                          ("restart", t_on, r.t[-1])):
+        print(f"{label}_peak_ma = {r.peak_ma(t0, t1):.2f}")
+        print(f"{label}_device_peak_ma = {stage.peak(r.t, through, t0, t1)[0] * 1e3:.2f}")
+    print(f"difference_ma = {np.max(np.abs(through - r.through)) * 1e3:.2f}")
+    pullup = sum(rail[name] for name in rail if name.startswith("pu"))
+    print(f"pullup_difference_ma = {np.max(np.abs(pullup - r.pullup)) * 1e3:.2f}")
+
+
+CASES = {"en": en_case, "test": test_case, "refclk": refclk_case, "check": check_case}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in CASES:
+        raise SystemExit(f"usage: modes_post.py {{{','.join(CASES)}}}")
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    CASES[sys.argv[1]](Record(run, vdd))
+
+
+if __name__ == "__main__":
+    main()
