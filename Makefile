@@ -42,8 +42,10 @@ modes:
 	    xargs -P 3 -I{} sh -c '/usr/bin/time -f "{} $(CORNER): %U s CPU" \
 	        $(SIGNOFF) sim $(CONFIG) {} --corner $(CORNER) --samples 0 \
 	        --out build/modes/{}-$(CORNER) > build/modes/{}-$(CORNER).log 2>&1'; \
-	status=$$?; for bench in $(MODES); do cat build/modes/$$bench-$(CORNER).log; done | \
-	    grep -v "^Not a sign-off"; exit $$status
+	status=$$?; for bench in $(MODES); do \
+	    grep "CPU$$" build/modes/$$bench-$(CORNER).log; \
+	    cat build/modes/$$bench-$(CORNER)/spec/$$bench/$(CORNER)/post.log; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -22,7 +22,7 @@ GUARD = 0.25
 CORE = "v(xtop.xtx.xcore.{})"
 NETS = ["ab", "bb", "cb"] + [stack[3] for stack in stage.STACKS.values()]
 
-TABLE_DECK = """* drain-side devices of the output stage, current into drn against their node voltages
+TABLE_DECK = """* output-stage stack devices, current from the rail side against their node voltages
 .lib {lib} {process}
 .temp {temp}
 vg_n gate_n 0 0
@@ -64,10 +64,10 @@ def device_tables(run, vdd):
 
     step = vdd / 36
     grid = {"gate_low": -4 * step, "gate_high": 40.5 * step, "gate_step": step,
-            "drain_low": -15 * step / 2.5, "drain_high": 105.5 * step / 2.5, "drain_step": step / 2.5}
-    sweeps = [SWEEP.format(kind=kind, source=index * step, index=index + 6,
+            "drain_low": -25 * step / 2.5, "drain_high": 115.5 * step / 2.5, "drain_step": step / 2.5}
+    sweeps = [SWEEP.format(kind=kind, source=index * step, index=index + 10,
                            sign="-" if kind == "n" else "", **grid)
-              for kind in devices for index in range(-6, 43)]
+              for kind in devices for index in range(-10, 47)]
 
     folder = Path(run) / "stage_iv"
     folder.mkdir(exist_ok=True)
@@ -112,6 +112,13 @@ class Record:
         t0 = t1 - STATIC_SPAN
         for supply, current in self.supplies.items():
             print(f"{label}_{supply}_ua = {stage.mean(self.t, current, t0, t1) * 1e6:.3f}")
+
+        # With the drain still, VDDPA feeds the pull-ups, which feed the pull-downs and the
+        # L-match, so the smaller of VDDPA and VDDPA less the L-match is the through current.
+        # It leaves out the load's DC block, which charges for a few 5 ns time constants.
+        vddpa = self.supplies["vddpa"]
+        through = np.minimum(vddpa, vddpa - self.w["i(l.xtop.xtx.xlmatch.l1)"])
+        print(f"{label}_through_ua = {stage.mean(self.t, through, t0, t1) * 1e6:.3f}")
         on = stage.conducting({name: np.array([float(np.interp(t1, self.t, self.nets[name]))])
                                for name in NETS}, self.vdd, GUARD)
         print(f"{label}_branches_on = {sum(int(flag[0]) for flag in on.values())}")
@@ -244,13 +251,18 @@ def check_case(r):
     devices = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "devices.dat"))
     if devices["time"].shape != r.t.shape or np.ptp(devices["time"] - r.t) > 0:
         raise SystemExit("error: devices.dat and modes.dat have other time points")
+
+    # ngspice gives the size of a BSIM4 drain current, so its sign comes from the device's
+    # drain-source voltage. The schematic numbers each stack's drain-side device first.
     rail, drain = {}, {}
-    for index, name in enumerate(stage.STACKS):
-        kind = "pfet" if name.startswith("pu") else "nfet"
-        sign = -1.0 if kind == "pfet" else 1.0
+    for index, (name, (rail_net, _, _, middle)) in enumerate(stage.STACKS.items()):
+        kind = "pfet" if rail_net == "vddpa" else "nfet"
+        level = r.vdd if rail_net == "vddpa" else 0.0
         number = 11 + 2 * index
-        for side, device in ((drain, number), (rail, number + 1)):
-            side[name] = sign * devices[f"@m.xtop.xtx.xcore.xm{device}.msky130_fd_pr__{kind}_01v8[id]"]
+        for side, device, high, low in ((drain, number, r.nets["drn"], r.nets[middle]),
+                                        (rail, number + 1, r.nets[middle], level)):
+            size = devices[f"@m.xtop.xtx.xcore.xm{device}.msky130_fd_pr__{kind}_01v8[id]"]
+            side[name] = size * np.sign(high - low) * (-1.0 if kind == "pfet" else 1.0)
     through = stage.shoot_through(stage.through_currents(rail, drain))
 
     t_off = r.edges("v(en)", "fall")[0]

@@ -18,9 +18,8 @@ STACKS = {
     "pd3": ("vss", "ab", "bb", "mid_pd3"),
 }
 
-# The test-mode states, A B C at the drivers, and the branch that each one turns on
+# The test-mode states by A B C at the drivers
 STATES = {"101": 1, "100": 2, "110": 3, "010": 4, "011": 5, "001": 6}
-BRANCHES = {1: "pu1", 2: "pd1", 3: "pu2", 4: "pd2", 5: "pu3", 6: "pd3"}
 
 
 def stack_device(cell_text, middle):
@@ -59,13 +58,12 @@ def _axis(name, values):
 
 
 class DeviceTable:
-    """Current of one drain-side device on a regular grid of its gate, drain and source voltages.
+    """Current of one stack device on a regular grid of its gate, drain and source voltages.
 
-    The voltages are the node voltages of the device as it sits in a stack
-    (drain on drn, source on the middle node, body on the rail), and the
-    current is the one that the device passes from its rail's side into drn
-    for a pull-up, or from drn towards its rail for a pull-down, so it is
-    positive when the stack conducts from its rail.
+    The voltages are node voltages, with the body on the stack's rail. The
+    drain is the terminal towards drn. The current flows from source to drain
+    in a pull-up and from drain to source in a pull-down, so it is positive
+    when the stack conducts from its rail.
     """
 
     def __init__(self, gate, drain, source, current):

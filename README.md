@@ -91,6 +91,7 @@ Other targets, each at `CORNER=tt` unless another is given:
 | `make core`, `make layout-plot` | the core bench on the drawn core; the layout picture |
 | `make centring` | regenerates benches/vctrl.spice through the centring bench |
 | `make centring-crossings`, `make crossings` | the same for the crossings of the ranges, and each block's shortest bench at those crossings (outside CI) |
+| `make modes` | EN, TEST and REFCLK changes on sultrio_top, once outside CI after `make layout fold seq-netlist`, with shoot-through, static current and relock (design note "Mode changes") |
 | `make test`, `make plots` | pytest alone; the datasheet plots (after `make tx lock-plots`) |
 | `make seq` | the sequencer's RTL testbench in Icarus |
 | `make seq-netlist` | synthesises the sequencer and writes its gates as SPICE (build/seq/sultrio_seq.spice), which every bench on sultrio_top needs |
