@@ -1,15 +1,16 @@
 # Mode changes
 
-The transmitter changes mode in three ways: EN falls and rises, TEST is entered
-and left, or the host's REFCLK stops and starts again. We ran each once on
-transistors, outside CI, with `make modes`, which runs three benches on
-sultrio_top with the sequencer's gate netlist (`make seq-netlist`) and the
-drawn core's folded extraction (`make layout fold`). Each bench is a plain deck
-(benches/modes_en.sp, modes_test.sp and modes_refclk.sp, sharing
-benches/modes_fixture.spice) with REFCLK through 50 ohm, the tester's pins through
-50 ohm with 0.5 ns edges, the AC-coupled 50 ohm load and idle sense pads. No row
-reads them. The EN pulse, the TCK edges and REFCLK's gap are found again in the
-waveforms, so the post-processing (benches/modes_post.py) holds no times of its own.
+The transmitter changes mode in three ways: EN falls and rises, TEST is
+entered and left, or the host's REFCLK stops and starts again. We ran each
+once on transistors, outside CI, with `make modes`, which runs three benches
+on sultrio_top with the sequencer's gate netlist (`make seq-netlist`) and the
+drawn core's folded extraction (`make layout fold`). Each bench is a plain
+deck (benches/modes_en.sp, modes_test.sp and modes_refclk.sp, sharing
+benches/modes_fixture.spice) with REFCLK through 50 ohm, the tester's pins
+through 50 ohm with 0.5 ns edges, the AC-coupled 50 ohm load and idle sense
+pads. No row reads them. The EN pulse, the TCK edges and REFCLK's gap are
+found again in the waveforms, so the post-processing (benches/modes_post.py)
+holds no times of its own.
 
 | Bench | Stimulus (EN rises at 1 ns with REFCLK running in every bench) | Length |
 |---|---|---|
@@ -118,16 +119,16 @@ state, and peaks are taken from the change to the next change or the end.
 | | phase error 100 ns after the first edge (deg), settled after (ns) | 0.000005, 9.8 |
 
 EN falling forces state 2 within the driver and core delays, before the ring
-has stopped, and the drain is low 0.28 ns after EN crosses half the supply.
-On EN rising the drivers pass whatever the stopped phase buffers hold until
-the ring's first edge 7.5 ns later. Here that is 1 0 0, the same code as
-state 2, where the sequencer note saw 1 1 1 from a ring that had never run.
-Either code turns on stacks of one kind only. The
-restart settles in 53 ns, and the output comes back within 0.25 degrees of its
-phase before EN fell, as injection locking at one REFCLK phase should. In
-test mode the drain goes to VDD in states 1 and 3. The bench forces no tester
-current, so the VDDPA current of those two states is the load's DC block still
-charging, which the through current leaves out. The sequencer shows states 1 to 4 on the three TCK
+has stopped, and the drain is low 0.28 ns after EN crosses half the supply. On
+EN rising the drivers pass whatever the stopped phase buffers hold until the
+ring's first edge 7.5 ns later. Here that is 1 0 0, the same code as state 2,
+where the design note "Sequencer" saw 1 1 1 from a ring that had never run.
+Either code turns on stacks of one kind only. The restart settles in 53 ns,
+and the output comes back within 0.25 degrees of its phase before EN fell, as
+injection locking at one REFCLK phase should. In test mode the drain goes to
+VDD in states 1 and 3. The bench forces no tester current, so the VDDPA
+current of those two states is the load's DC block still charging, which the
+through current leaves out. The sequencer shows states 1 to 4 on the three TCK
 edges, and every state turns on the one branch that it names.
 
 ## Other corners
