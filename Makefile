@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views
 
 all: test
 
@@ -74,6 +74,13 @@ centring-check:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# what CI builds from source before sign-off, side by side with make -j
+build: centring-check core-views seq-netlist flow model
+
+core-views:
+	$(MAKE) layout
+	$(MAKE) fold
 
 # drawn output stage
 PDK_ROOT ?= /opt/pdk
