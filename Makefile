@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot
+.PHONY: all test signoff model centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot
 
 all: test
 
@@ -60,6 +60,13 @@ centring-check:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# Verilog-A output stage, loaded by every simulation through the configuration's osdi key
+model: build/model/sultrio_stage.osdi
+
+build/model/sultrio_stage.osdi: model/sultrio_stage.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn output stage
 PDK_ROOT ?= /opt/pdk
