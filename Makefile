@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff model centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot
+.PHONY: all test signoff model model-bench evm centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot
 
 all: test
 
@@ -67,6 +67,13 @@ model: build/model/sultrio_stage.osdi
 build/model/sultrio_stage.osdi: model/sultrio_stage.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# the model's fit and its output power against the transistors; the BPSK record on the model
+model-bench: model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+evm: model
+	$(SIGNOFF) sim $(CONFIG) evm --corner tt --samples 0
 
 # drawn output stage
 PDK_ROOT ?= /opt/pdk

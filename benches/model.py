@@ -111,6 +111,11 @@ rb sb b {R_DRIVE}
 rc sc c {R_DRIVE}
 {idle_pins()}
 {CORE}
+
+* At ff_cold Newton fails at every sweep point unless the sense gates' select inverters
+* are taken out, and only source stepping then finds the point. Skipping the gmin steps,
+* which fail first, makes that sweep ten times faster. Other corners never step.
+.option gminsteps=0
 .control
 set wr_singlescale
 set wr_vecnames

@@ -80,6 +80,10 @@ in signoff/ and pytest):
 
     bash .ci/run
 
+Every simulation of signoff/sultrio.toml loads the compiled Verilog-A output
+stage (build/model/sultrio_stage.osdi), so `make model` must run before any
+`signoff run` or `signoff sim` on it. It needs OpenVAF.
+
 Other targets, each at `CORNER=tt` unless another is given:
 
 | Target | What it does |
@@ -89,9 +93,12 @@ Other targets, each at `CORNER=tt` unless another is given:
 | `make phases` | ring, phase buffers and drivers over the eight mismatch seeds at tt: each part's skew and duty and the free-running spread |
 | `make layout fold` | draws the core (build/layout/sultrio_core.gds), extracts it and folds the fingers back |
 | `make core`, `make layout-plot` | the core bench on the drawn core; the layout picture |
+| `make model` | compiles model/sultrio_stage.va with OpenVAF |
+| `make model-bench` | fits the model from runs of the drawn core and a driver, and compares its output power with the transistors' |
+| `make evm` | the BPSK record on the model at tt, with the ring's phase response from a transistor lock run |
 | `make centring` | regenerates benches/vctrl.spice through the centring bench |
 | `make centring-crossings`, `make crossings` | the same for the crossings of the ranges, and each block's shortest bench at those crossings (outside CI) |
-| `make test`, `make plots` | pytest alone; the datasheet plots (after `make tx lock-plots`) |
+| `make test`, `make plots` | pytest alone; the datasheet plots (after `make tx lock-plots evm`) |
 
 ## Sign-off
 
@@ -111,12 +118,13 @@ part of the specification that is not built yet.
 |---|---|
 | cells/ | one SPICE subcircuit a block, sizes explained beside the devices |
 | layout/ | the Magic script that draws the core, and the layout picture's generator |
+| model/ | the Verilog-A output stage |
 | benches/ | ngspice decks, their Python post-processing, the centring generator and its output |
-| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance), plots and the folding of the core's extraction |
+| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance, EVM), the model's fit, plots and the folding of the core's extraction |
 | tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
 
 Python 3.10 or later with numpy, and pytest and matplotlib for tests and plots
-(`pip install ".[test]"`). ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`,
-and KLayout for the layout picture.
+(`pip install ".[test]"`). ngspice 45, OpenVAF, Magic and the SKY130 kit under
+`$PDK_ROOT`, and KLayout for the layout picture.
