@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views model model-bench evm
 
 all: test
 
@@ -81,6 +81,20 @@ build: centring-check core-views seq-netlist flow model
 core-views:
 	$(MAKE) layout
 	$(MAKE) fold
+
+# Verilog-A output stage, loaded by every simulation through the configuration's osdi key
+model: build/model/sultrio_stage.osdi
+
+build/model/sultrio_stage.osdi: model/sultrio_stage.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# the model's fit and its output power against the transistors; the BPSK record on the model
+model-bench: model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+evm: model
+	$(SIGNOFF) sim $(CONFIG) evm --corner tt --samples 0
 
 # drawn output stage
 PDK_ROOT ?= /opt/pdk

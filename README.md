@@ -80,6 +80,10 @@ in signoff/ and pytest):
 
     bash .ci/run
 
+Every simulation of signoff/sultrio.toml loads the compiled Verilog-A output
+stage (build/model/sultrio_stage.osdi), so `make model` must run before any
+`signoff run` or `signoff sim` on it. It needs OpenVAF.
+
 Other targets, each at `CORNER=tt` unless another is given:
 
 | Target | What it does |
@@ -89,13 +93,16 @@ Other targets, each at `CORNER=tt` unless another is given:
 | `make phases` | ring, phase buffers and drivers over the eight mismatch seeds at tt: each part's skew and duty and the free-running spread |
 | `make layout fold` | draws the core (build/layout/sultrio_core.gds), extracts it and folds the fingers back |
 | `make core`, `make layout-plot` | the core bench on the drawn core; the layout picture |
+| `make model` | compiles model/sultrio_stage.va with OpenVAF |
+| `make model-bench` | fits the model from runs of the drawn core and a driver, and compares its output power with the transistors' |
+| `make evm` | the BPSK record on the model at tt, with the ring's phase response from a transistor lock run |
 | `make centring` | regenerates benches/vctrl.spice through the centring bench |
 | `make centring-crossings`, `make crossings` | the same for the crossings of the ranges, and each block's shortest bench at those crossings (outside CI) |
 | `make modes` | EN, TEST and REFCLK changes on sultrio_top, once outside CI after `make layout fold seq-netlist`, with shoot-through, static current and relock (design note "Mode changes") |
-| `make test`, `make plots` | pytest alone; the datasheet plots (after `make tx lock-plots`) |
 | `make seq` | the sequencer's RTL testbench in Icarus |
 | `make seq-netlist` | synthesises the sequencer and writes its gates as SPICE (build/seq/sultrio_seq.spice), which every bench on sultrio_top needs |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and times it at the slow and fast corners |
+| `make test`, `make plots` | pytest alone; the datasheet plots (after `make tx lock-plots evm`) |
 
 ## Sign-off
 
@@ -116,13 +123,14 @@ part of the specification that is not built yet.
 | cells/ | one SPICE subcircuit a block, sizes explained beside the devices, and the top level |
 | rtl/, tb/, flow/ | the SystemVerilog sequencer, its testbench, and its flow configuration, SDC and scripts |
 | layout/ | the Magic script that draws the core, and the layout picture's generator |
+| model/ | the Verilog-A output stage |
 | benches/ | ngspice decks, their Python post-processing, the centring generator and its output |
-| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance), plots, the folding of the core's extraction, the sequencer's SPICE netlist and its flow figures |
+| sultrio/ | measurements (power, spurs, efficiency, edges, lock, on-resistance, EVM), the model's fit, plots, the folding of the core's extraction, the sequencer's SPICE netlist and its flow figures |
 | tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/ |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes |
 
 Python 3.10 or later with numpy, and pytest and matplotlib for tests and plots
-(`pip install ".[test]"`). ngspice 45, Magic and the SKY130 kit under `$PDK_ROOT`,
-and KLayout for the layout picture. The sequencer needs Icarus Verilog, Yosys and
-the OpenROAD flow scripts under `$FLOW_HOME`.
+(`pip install ".[test]"`). ngspice 45, OpenVAF, Magic and the SKY130 kit under
+`$PDK_ROOT`, and KLayout for the layout picture. The sequencer needs Icarus Verilog,
+Yosys and the OpenROAD flow scripts under `$FLOW_HOME`.
