@@ -152,8 +152,19 @@ ff_cold, and modes_en at neither.
 
 ## What did not meet the expectation
 
-Nothing fails a row or leaves two branches on, and no cell was changed. Two
-behaviours differ from what the plan expects and are listed here.
+Nothing fails a row, no state turns on a pull-up and a pull-down together,
+and no cell was changed. Three behaviours differ from what the plan expects
+and are listed here as misses.
+
+- **First EN rise after power-up.** A ring that has never run leaves every
+  phase buffer high, so when EN rises the drivers pass 1 1 1 until the ring's
+  first edge, and all three pull-up stacks conduct at once for 12.2 ns at tt
+  (design note "Sequencer", bench seq_enable). The drain is held high, no
+  pull-down is on, so nothing shoots through, but this is a code with more
+  than one branch on. After a ring that has run, the stopped buffers held
+  1 0 0 in modes_en. Holding force_en until the ring's first edge would need a
+  phase from the ring in the sequencer, which has no clock in transmit mode,
+  so it was not built.
 
 - **Supply current with EN low.** The output stage draws 1.4 uA in state 2, but
   the macro keeps drawing about 1.1 mA at tt (VDDD 0.73 mA, VDDA 0.39 mA). The
