@@ -26,7 +26,7 @@ Circuits and Systems II, 2023), Sections II and III.
                       │ core: final inverters, 3 PU stacks, 3 PD stacks,     │
                       │ sense gates                                DRN ──────┼─► L (Q 15) ─► RFOUT
                       └────────────────────────┬─────────────────────────────┘   MIM shunt ┘
- TEST, TCK, RST_N, EN ─► sequencer (logic) ───┘ ring_en, force, sel        SNS_MID, SNS_DRN
+ TEST, TCK, RST_N, EN ─► sequencer (logic) ────┘ ring_en, force, sel       SNS_MID, SNS_DRN
 ```
 
 ## Results

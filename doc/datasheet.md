@@ -8,6 +8,25 @@ below simulates it from its extracted layout, capacitance only, with Magic's
 fingers folded back into the schematic's devices. The rest of the chain is the
 transistor schematic with estimated wire loads.
 
+```
+ REFCLK ─► inbuf ─► inj, inj_b ─► ring (3 Maneatis cells, replica bias) ◄─ VCTRL
+                                   │ three differential phases
+                                   ▼
+                           phase buffers ×3 ─► A B C ─► drivers ×3 (force mux, taper 3)
+                                                            │ A B C
+                      ┌─────────────────────────────────────▼───────────────┐
+                      │ core (drawn): final inverters, 3 PU stacks,          │
+                      │ 3 PD stacks, sense gates                   DRN ──────┼─► L (Q 15) ─► RFOUT
+                      └────────────────────────┬─────────────────────────────┘   MIM shunt ┘
+ TEST, TCK, RST_N, EN ─► sequencer (logic) ────┘ ring_en, force, sel            SNS_MID, SNS_DRN
+```
+
+The ring's three phases A, B and C are 120 degrees apart at 305 MHz. The
+output stage is a static majority gate of their inverses, so its drain changes
+at each of the six phase edges of an input cycle and carries 915 MHz while
+every switch toggles at 305 MHz. The sequencer is combinational from EN in
+transmit mode and steps the stage through its six branch states in test mode.
+
 ## Pins
 
 | Pin | Direction | Use |
@@ -168,28 +187,40 @@ the bench's evm_symbols.csv and evm_track.csv.
 
 In test mode the sequencer stops the ring, forces the drivers and steps the
 forced A, B and C through the six states below, one state per rising TCK edge.
-Raising TEST shows state 1 at once, and state 6 is followed by state 1. RST_N
-low returns to state 1 and holds it. EN is ignored while TEST is high, and
-RST_N while TEST is low. TEST, RST_N and EN may change at any time against TCK.
-With TEST low and EN low the drivers are held in state 2 (output low), so
-entering test mode from there changes only C.
-Each state turns exactly one branch on. The tester forces about 10 mA of DC
-current through RFOUT, sinking it in pull-up states and sourcing it in
-pull-down states, and reads SNS_MID and SNS_DRN with a DC voltmeter of at
-least 10 Mohm input resistance. The sense gates pass a few hundred ohms, so a
-1 Mohm meter reads the pull-up branches about 2% high.
+Each state turns exactly one branch on, and each step changes one of A, B and
+C. The tester forces DC current through RFOUT and reads the branch through the
+Kelvin sense pads: SNS_DRN shows the drain in every state, and SNS_MID shows the
+middle node of the conducting stack.
 
-| State | A B C | Branch on | sel bit (SNS_MID) | Tester current |
+| State | A B C | Branch on | sel bit (SNS_MID) | Tester current at RFOUT |
 |---|---|---|---|---|
-| 1 | 1 0 1 | PU1 | sel[0] | sinks 10 mA |
-| 2 | 1 0 0 | PD1 | sel[1] | sources 10 mA |
-| 3 | 1 1 0 | PU2 | sel[2] | sinks 10 mA |
-| 4 | 0 1 0 | PD2 | sel[3] | sources 10 mA |
-| 5 | 0 1 1 | PU3 | sel[4] | sinks 10 mA |
-| 6 | 0 0 1 | PD3 | sel[5] | sources 10 mA |
+| 1 | 1 0 1 | PU1 | sel[0] | 10 mA drawn out (sink) |
+| 2 | 1 0 0 | PD1 | sel[1] | 10 mA pushed in (source) |
+| 3 | 1 1 0 | PU2 | sel[2] | 10 mA drawn out (sink) |
+| 4 | 0 1 0 | PD2 | sel[3] | 10 mA pushed in (source) |
+| 5 | 0 1 1 | PU3 | sel[4] | 10 mA drawn out (sink) |
+| 6 | 0 0 1 | PD3 | sel[5] | 10 mA pushed in (source) |
 
-force[2:0] is {A, B, C}, and sel[6] connects the drain to SNS_DRN in every
-state. For a pull-up branch with current I drawn out of RFOUT:
+force[2:0] is {A, B, C}, and sel[6] connects the drain to SNS_DRN throughout.
+
+### Procedure
+
+1. Power all supplies at the test voltage, drive REFCLK low or leave it
+   running, and set VCTRL anywhere in its range (the ring is stopped in test
+   mode).
+2. Hold RST_N low, raise TEST, then raise RST_N. The stage is in state 1.
+   EN is ignored while TEST is high.
+3. In each state, force the current of the table through RFOUT, wait at
+   least 500 ns, and read V(SNS_DRN) and V(SNS_MID) with a DC voltmeter of at
+   least 10 Mohm input resistance. The sense gates pass a few hundred ohms,
+   so a 1 Mohm meter reads the pull-up branches about 2% high.
+4. Give one rising TCK edge to step to the next state. TCK may run from DC to
+   50 MHz, and the procedure uses single edges or 1 MHz.
+5. After state 6, lower TEST. The transmitter returns to EN's control, and
+   with EN high the ring restarts and locks within about 55 ns (design note
+   "Mode changes").
+
+For a pull-up branch with current I drawn out of RFOUT:
 
     R_branch = (VDDPA - V(SNS_DRN)) / I
     R_rail   = (VDDPA - V(SNS_MID)) / I
@@ -201,32 +232,95 @@ and for a pull-down branch with I pushed into RFOUT:
     R_rail   = V(SNS_MID) / I
     R_drain  = (V(SNS_DRN) - V(SNS_MID)) / I
 
-The procedure runs TCK at 1 MHz and settles each reading for at least 500 ns.
-The sense bench runs the same states at 20 ns each (TCK at 50 MHz), with the
-current reversed at every state. It simulates the sequencer's synthesised
-gates in the top level, driven by 50 ohm tester sources.
+### Test limits
 
-Branch on-resistance at 10 mA, read through the sense path and at the branch's
-own nodes (sense bench, in the run of the performance table, on the drawn
-core's extraction):
+The limits cover the four corners of the sense bench below, widened by 10%,
+the specification's bound on the sensed reading against the branch's own
+value. A branch outside them cannot be told from a process corner and is a
+reject. The spread limit screens a stack with missing fingers or a broken
+contact row, which moves one branch against the other two of its kind. It has
+no simulation behind it beyond the sense bench's readings, where the three
+branches of a kind agree to the last digit with no mismatch.
 
-| Branch | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| PU1, PU2, PU3 sensed / direct (ohm) | 4.518 / 4.511 | 5.778 / 5.769 | 5.823 / 5.814 | 3.652 / 3.645 |
-| PD1, PD2, PD3 sensed / direct (ohm) | 3.084 / 3.085 | 4.368 / 4.368 | 3.085 / 3.084 | 1.929 / 1.935 |
-| Worst error, branch or either device (%) | 0.32 | 0.29 | 0.29 | 0.34 |
+| Reading at 10 mA | Minimum | Maximum |
+|---|---|---|
+| PU1, PU2, PU3 branch (ohm) | 3.3 | 6.4 |
+| PD1, PD2, PD3 branch (ohm) | 1.7 | 4.8 |
+| Rail and drain device of a stack, each (share of the branch) | 0.40 | 0.60 |
+| Largest against smallest branch of one kind (%) | | 5 |
+
+A state that reads the drain at the wrong rail (SNS_DRN near VDDPA in a
+pull-down state, or near VSS in a pull-up state) shows a forcing or sequencing
+fault, as does a SNS_MID reading outside the rail and SNS_DRN.
+
+### Simulated readings
+
+The sense bench runs sultrio_top with the sequencer's synthesised gates, TEST,
+TCK, RST_N and EN from 50 ohm tester sources with 0.5 ns edges, TCK at
+50 MHz (20 ns a state) and the forced current reversed at every state. It
+reads the sensed and the direct branch resistance in each state, on the drawn
+core's extraction.
+
+SENSE_TABLE
 
 ## Area
 
-The drawn output stage is 66,066 um2 and carries 8,768 fF of wiring
-capacitance (`signoff run signoff/sultrio_core.toml`, which passed DRC in
-KLayout and Magic and LVS). Its three gate buses carry 1,275, 1,307 and
-1,245 fF. The rest of the macro is not drawn, so the macro's area is not known
-yet. The L-match shunt capacitor is four MIM units of 21 x 21 um outside the
-core, and the series inductor is off the macro.
+| Part | Area (um2) | From |
+|---|---|---|
+| Output stage, drawn (final inverters, stacks, sense gates) | 66,066 | its layout, `signoff run signoff/sultrio_core.toml` in the CI run above |
+| Sequencer, placed and routed | 4,900 | the flow's die (70 x 70 um, 37 cells, 11% of its core area filled), `make flow` in the CI run above |
+| Ring, bias, phase buffers, drivers and input buffer, not drawn | 34,301 | estimate, `python3 -m sultrio.area` |
+| L-match shunt MIM (four 21 x 21 um units) and the ring's MIM loads | 3,292 | estimate, same command |
+| Macro | about 108,600 | sum |
+
+Only the output stage and the sequencer are laid out. The undrawn blocks are
+estimated from their devices: each transistor takes its fingers at the gate
+pitch and width, scaled by the drawn core's ratio of area to device footprint
+(5.6), and each MIM capacitor its plate with 1 um around it. Small analog
+blocks with guard rings seldom reach the core's density, so the real figure is
+more likely above the estimate than below. The series inductor (4.35 nH) is
+off the macro.
+
+The drawn output stage carries 8,768 fF of wiring capacitance. Its three gate
+buses carry 1,275, 1,307 and 1,245 fF.
 
 ![Drawn output stage](plots/core_layout.png)
 
 The three slices hold the stacks and the final inverter of A, B and C in that
 order, with the drain band across the middle and the gate trunks below the
 stacks. The layout note in doc/notes/ gives the floorplan and the buses.
+
+## Mode changes
+
+EN falling forces state 2 within the driver and core delays and stops the
+ring, and the drain is low 0.28 ns later. EN rising restarts the ring from
+ring_en alone, and the carrier locks within about 55 ns at tt. Leaving test
+mode with EN high restarts it the same way. If REFCLK stops, the ring
+free-runs a little below 305 MHz (299.3 MHz at tt, 285.3 MHz at ss_cold) and
+nothing sticks, and it locks again within 18 ns of REFCLK's return. No change
+turns on a pull-up and a pull-down stack together in a static state, and the
+largest shoot-through, in the first cycle after a restart, is 4.5 mA against
+110 to 120 mA in an on stack. These figures are from `make modes`, run once
+outside CI (design note "Mode changes").
+
+## Known limits
+
+- The spurs under mismatch miss the specification: the fi spur reaches
+  FI_WORST dBc and the 2fi spur SFI_WORST dBc in the worst of eight fixed-seed
+  mismatch samples at tt, against -30 dBc (design note "Spurs under mismatch").
+  With no mismatch both stay below -30 dBc at every corner.
+- With EN low the output stage draws 1.4 uA, but the macro draws about 1.1 mA
+  at tt, because the replica bias, the phase buffers' bias and the input
+  buffer stay on so that the ring restarts at once.
+- At the first EN rise after power-up the stopped ring's phase buffers are all
+  high, so the three pull-up stacks conduct together for about 12 ns before
+  the ring's first edge, and the drain is held high. Nothing shoots through.
+- The L-match passes the square wave's third harmonic at about 24 dBc below the
+  carrier, so the application needs a harmonic filter.
+- The driver's rising edge at ss_cold is 104 ps, over the 100 ps it was sized
+  for (design note "Driver edge at ss_cold"). Every row is met there.
+- The drain carries about 5.3 pF (model fit at tt) against the 4 pF budgeted,
+  which costs efficiency at 915 MHz.
+- Only the output stage and the sequencer are drawn, so the macro's area is an
+  estimate.
+
