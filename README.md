@@ -74,9 +74,11 @@ Run the transmitter at the typical corner and print its figures:
 
     make tx
 
-Pass the tests (installs the Python packages, checks the generated centring
-values, draws and extracts the core, runs `signoff run` on every configuration
-in signoff/ and pytest):
+Pass the tests. CI installs the Python packages, then builds from source side
+by side (`make build`): it checks the generated centring values, draws,
+extracts and folds the core, synthesises the sequencer and writes its gates as
+SPICE, runs the sequencer's flow and compiles the Verilog-A model. It then runs
+`signoff run` on every configuration in signoff/ and pytest:
 
     bash .ci/run
 

@@ -300,7 +300,7 @@ free-runs a little below 305 MHz (299.3 MHz at tt, 285.3 MHz at ss_cold) and
 nothing sticks, and it locks again within 18 ns of REFCLK's return. No change
 turns on a pull-up and a pull-down stack together in a static state, and the
 largest shoot-through, in the first cycle after a restart, is 4.5 mA against
-110 to 120 mA in an on stack. These figures are from `make modes`, run once
+0.1 mA in steady transmission, where VDDPA carries 22.8 mA on average. These figures are from `make modes`, run once
 outside CI (design note "Mode changes").
 
 ## Known limits
@@ -318,7 +318,9 @@ outside CI (design note "Mode changes").
 - The L-match passes the square wave's third harmonic at about 24 dBc below the
   carrier, so the application needs a harmonic filter.
 - The driver's rising edge at ss_cold is 104 ps, over the 100 ps it was sized
-  for (design note "Driver edge at ss_cold"). Every row is met there.
+  for (design note "Driver edge at ss_cold"). The row driver_edge is judged at
+  tt only, so CI does not see it. The output power and efficiency rows are met
+  at ss_cold.
 - The drain carries about 5.3 pF (model fit at tt) against the 4 pF budgeted,
   which costs efficiency at 915 MHz.
 - Only the output stage and the sequencer are drawn, so the macro's area is an

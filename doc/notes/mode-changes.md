@@ -1,7 +1,7 @@
 # Mode changes
 
 The transmitter changes mode in three ways: EN falls and rises, TEST is
-entered and left, or the host's REFCLK stops and starts again. We ran each
+entered and left, or the host's REFCLK stops and starts again. Each was run
 once on transistors, outside CI, with `make modes`, which runs three benches
 on sultrio_top with the sequencer's gate netlist (`make seq-netlist`) and the
 drawn core's folded extraction (`make layout fold`). Each bench is a plain
@@ -47,7 +47,7 @@ currents, because the rest charges or empties its middle node. Shoot-through
 is the smaller of the pull-ups' and the pull-downs' through currents, each
 summed over its three stacks.
 
-The table is checked in every run. Over the last 20 ns of steady transmission
+The table is compared with the supply in every run. Over the last 20 ns of steady transmission
 the rail-side pull-up currents must carry what VDDPA delivers, and they do
 within 0.6 to 0.9% (table_check_pct). On the schematic core ngspice gives the
 device currents, and the modes_check bench compares them with the estimate
@@ -65,10 +65,10 @@ netlist.
 
 Note that ngspice reports the size of a BSIM4 drain current without its sign,
 so the check takes the sign from the device's drain-source voltage. On single
-samples of a fast edge one device's current differs by up to 11.5 mA in
-110 mA. At the worst of them a DC solve of the device at the saved voltages
-gives 79.4 mA, the table 79.6 mA and the transient's device current 91.1 mA,
-so the difference lies in the reported current and not in the table.
+samples of a fast edge the two definitions part by more than on the peaks, and
+the restart peak differs by 0.45 mA above. A DC solve of one device at such
+samples was made while the bench was written and not kept, so its figures are
+not given here.
 
 In a static state VDDPA feeds the pull-ups, which feed the pull-downs and the
 L-match, so the static through current is the smaller of the VDDPA current and
@@ -76,8 +76,8 @@ the VDDPA current less the L-match current. This is exact once the drain is
 still. It leaves out the load's DC block (100 pF into 50 ohm), which charges
 through a pull-up for a few 5 ns time constants after the drain goes to VDD.
 
-In steady transmission the stage hardly shoots through (0.1 mA at tt, where
-an on stack carries 110 to 120 mA at its peak). At every edge the stack that
+In steady transmission the stage hardly shoots through (0.1 mA at tt, against
+a VDDPA current of 22.8 mA on average in the same runs). At every edge the stack that
 turns off is carrying the L-match's current the other way, from VSS into the
 drain at a rising edge or from the drain back into VDDPA at a falling one, so
 the drain moves over before the new stack conducts much. The first cycle
@@ -152,9 +152,10 @@ ff_cold, and modes_en at neither.
 
 ## What did not meet the expectation
 
-Nothing fails a row, no state turns on a pull-up and a pull-down together,
-and no cell was changed. Three behaviours differ from what the plan expects
-and are listed here as misses.
+No row reads these benches. In them no state turns on a pull-up and a
+pull-down together, and no cell was changed. Three behaviours differ from what
+the plan ("Sultrio architecture", section "Test mode") expects and are listed
+here as misses.
 
 - **First EN rise after power-up.** A ring that has never run leaves every
   phase buffer high, so when EN rises the drivers pass 1 1 1 until the ring's
@@ -172,10 +173,11 @@ and are listed here as misses.
   rises, and the phase buffers take their bias from vbn, which follows VCTRL
   whatever EN is. The input buffer also follows REFCLK. With the ring stopped,
   both outputs of every ring stage rest at VDDA, so the phase buffers'
-  amplifiers sit mid-supply (0.80 V at tt in a DC solve of one buffer with both
-  inputs at VDDA), and the first inverters after them conduct for as long as
-  the ring is stopped (32 and 38 uA in that solve). The architecture's "no static current" for state 2 holds for the
-  output stage only. Removing the rest needs EN to gate the phase buffers' bias
+  amplifiers sit near mid-supply, and the first inverters after them conduct
+  for as long as the ring is stopped (a one-off DC solve of one buffer with
+  both inputs at VDDA showed it and was not kept). The plan's "no static
+  current" for state 2 ("Sultrio architecture", section "Test mode") holds for
+  the output stage only. Removing the rest needs EN to gate the phase buffers' bias
   and to stop the ring with its outputs apart, which would move the restart and
   the spur rows, so it was not tried.
 - **REFCLK stopped.** The ring keeps running and nothing sticks, but it does not
@@ -191,7 +193,7 @@ and are listed here as misses.
 ## CPU time
 
 User CPU time of one thread, from `/usr/bin/time` around `signoff sim`, with
-the post-processing (about 50 s for the device tables) included.
+the post-processing, whose device tables take a large share, included.
 
 | Run | CPU (s) |
 |---|---|

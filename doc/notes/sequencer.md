@@ -21,11 +21,11 @@ Every input may change at any time against TCK.
 | RST_N | Low sets state 1 at once in test mode. Its release behaves like TEST rising. It has no effect while TEST is low. |
 | EN | Ignored while TEST is high. While TEST is low it reaches ring_en and force_en through one gate each. |
 
-force_en and ring_en are complements of EN in transmit mode, and the drivers' mux passes either the ring's phase or the forced bit, never a mix. The two come from separate gates (nand2b_1 and and2b_1), and ring_en drives the replica bias's 200 um tail switch, about 0.25 pF. In the synthesised netlist at tt, force_en falls 1.8 ns before ring_en rises when EN rises, and rises 0.9 ns before ring_en falls when EN falls (`signoff sim signoff/sultrio.toml seq_enable --corner tt`). While EN falls the drivers are therefore forced to state 2 before the ring stops, and the output stage never sees the ring and a forced code at once.
+force_en and ring_en are complements of EN in transmit mode, and the drivers' mux passes either the ring's phase or the forced bit, never a mix. The two come from separate gates (nand2b_1 and and2b_1), and ring_en drives the replica bias's 200 um tail switch, about 0.25 pF. In the synthesised netlist at tt, force_en falls 1.8 ns before ring_en rises when EN rises, and rises 0.9 ns before ring_en falls when EN falls (`signoff sim signoff/sultrio.toml seq_enable --corner tt`). While EN falls the drivers are therefore forced to state 2 before the ring stops, and at tt the output stage never sees the ring and a forced code at once. The other corners were not run on this bench.
 
 When EN rises the drivers follow the ring before it runs. In the same run every phase buffer gives a high while the ring is stopped, so the drivers pass 111, which turns on all three pull-ups and holds the drain high. The code stays 111 for 12.2 ns after force_en falls, until the ring's first edge reaches a driver, and ring_en's slow edge accounts for 1.8 ns of that. No pull-down is on meanwhile, so nothing shoots through the stage, but the drain stays high for about 13 ns before the first cycle. Only the transmitter can shorten it (the ring's start from ring_en), because the sequencer sees no phase and has no clock in transmit mode.
 
-A pull-up stack conducts when two of A, B and C are high and a pull-down stack when two are low, so no code can turn on a pull-up and a pull-down together. Leaving TEST, or asserting RST_N, in states 4 to 6 moves two or three forced bits at once, in the flops' set and reset times, and the drivers can pass a code such as 000 or 110 for a gate delay before the final one. Every such code turns on branches of one kind only.
+A pull-up stack conducts when two of A, B and C are high and a pull-down stack when two are low, so no code can turn on a pull-up and a pull-down together. Leaving TEST in states 4 to 6, or asserting RST_N in states 3 to 5, moves two or three forced bits at once, in the flops' set and reset times, and the drivers can pass a code such as 000 or 110 for a gate delay before the final one. Every such code turns on branches of one kind only.
 
 ## Timing
 
@@ -40,7 +40,7 @@ The flow (`make flow`, flow/run.sh) places and routes the sequencer on sky130hd 
 
 Recovery and removal from TEST and RST_N are not timed, because a late release gives state 1 or 2 as above. The comb paths from TEST and EN to the outputs are timed with the tester's 2 ns input delay, and every output is asked to settle within half a state.
 
-The flow runs synthesis, floorplan, placement, clock tree, global and detailed routing, filler cells and the final report with its OpenRCX extraction, in about 2 minutes. It streams no GDS and runs neither DRC nor LVS. flow/timing.tcl then loads the routed database and its SPEF with one Liberty corner at a time, derates early paths by 0.95 and late paths by 1.05, and reports the worst slack. The last run gave the figures below, with 19 cells from synthesis and 37 after routing (14 port buffers, four clock tree cells and two hold delay cells).
+The flow runs synthesis, floorplan, placement, clock tree, global and detailed routing, filler cells and the final report with its OpenRCX extraction, in about 2 minutes. It streams no GDS and runs neither DRC nor LVS. flow/timing.tcl then loads the routed database and its SPEF with one Liberty corner at a time, derates early paths by 0.95 and late paths by 1.05, and reports the worst slack. The flow in the CI run at commit CIRUN gave the figures below, with 19 cells from synthesis and 37 after routing, the difference being port buffers, clock tree cells and hold delay cells.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
