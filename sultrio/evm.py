@@ -195,8 +195,8 @@ def window_tones(t, v, f, edges):
     x = -2j * np.pi * f
 
     def integral(a, va, slope, b):
-        ea, eb = np.exp(x * a), np.exp(x * b)
-        return va * (eb - ea) / x + slope * ((b - a) * eb / x - (eb - ea) / x**2)
+        start, end = np.exp(x * a), np.exp(x * b)
+        return va * (end - start) / x + slope * ((b - a) * end / x - (end - start) / x**2)
 
     slope = np.diff(v) / np.diff(t)
     whole = integral(t[:-1], v[:-1], slope, t[1:])

@@ -179,8 +179,27 @@ def stack_currents(nets, supply, nmos, pmos):
     return rail, drain
 
 
+def _stack_arrays(name, currents, shape=None):
+    if set(currents) != set(STACKS):
+        raise ValueError(f"{name} currents are given for {sorted(currents)}, "
+                         f"the stacks are {sorted(STACKS)}")
+    result = {}
+    for stack, values in currents.items():
+        values = np.asarray(values, dtype=float)
+        if values.size == 0 or (shape is not None and values.shape != shape):
+            raise ValueError(f"{name} current of {stack} has shape {values.shape}, "
+                             f"expected {shape if shape is not None else 'at least one sample'}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} current of {stack} has non-finite samples")
+        shape = values.shape
+        result[stack] = values
+    return result
+
+
 def through_currents(rail, drain):
     """Current that passes through both devices of each stack, never below zero."""
+    rail = _stack_arrays("rail", rail)
+    drain = _stack_arrays("drain", drain, next(iter(rail.values())).shape)
     return {name: np.clip(np.minimum(rail[name], drain[name]), 0, None) for name in rail}
 
 
@@ -190,6 +209,7 @@ def shoot_through(currents):
     currents are the stacks' through currents. It is the smaller of their
     pull-up and their pull-down total, and never below zero.
     """
+    currents = _stack_arrays("through", currents)
     up = sum(currents[name] for name in currents if name.startswith("pu"))
     down = sum(currents[name] for name in currents if name.startswith("pd"))
     return np.clip(np.minimum(up, down), 0, None)
@@ -239,23 +259,26 @@ def peak(t, v, t0, t1):
     """Largest value of v over [t0, t1], with the ends interpolated, and its time."""
     t = check_time(t)
     v = check_signal("v", v, t)
-    tw, vw = window(t, v, *check_window(t, t0, t1))
-    index = int(np.argmax(vw))
-    return float(vw[index]), float(tw[index])
+    times, values = window(t, v, *check_window(t, t0, t1))
+    index = int(np.argmax(values))
+    return float(values[index]), float(times[index])
 
 
 def mean(t, v, t0, t1):
     """Time-weighted mean of v over [t0, t1], v taken as piecewise linear."""
     t = check_time(t)
     v = check_signal("v", v, t)
-    tw, vw = window(t, v, *check_window(t, t0, t1))
-    return float(np.sum(np.diff(tw) * (vw[:-1] + vw[1:]) / 2) / (tw[-1] - tw[0]))
+    times, values = window(t, v, *check_window(t, t0, t1))
+    return float(np.sum(np.diff(times) * (values[:-1] + values[1:]) / 2) / (times[-1] - times[0]))
 
 
 def last_outside(t, v, low, high, t0, t1):
     """Last time in [t0, t1] at which v lies outside [low, high], or t0 if it never does."""
+    low, high = float(low), float(high)
+    if not (math.isfinite(low) and math.isfinite(high)) or low >= high:
+        raise ValueError(f"band [{low!r}, {high!r}] is empty or not finite")
     t = check_time(t)
     v = check_signal("v", v, t)
-    tw, vw = window(t, v, *check_window(t, t0, t1))
-    outside = np.flatnonzero((vw < low) | (vw > high))
-    return float(tw[outside[-1]]) if outside.size else float(tw[0])
+    times, values = window(t, v, *check_window(t, t0, t1))
+    outside = np.flatnonzero((values < low) | (values > high))
+    return float(times[outside[-1]]) if outside.size else float(times[0])

@@ -20,6 +20,13 @@ def test_prbs7_repeats_every_127_with_64_ones():
     assert not np.array_equal(symbols[:127], symbols[1:128])
 
 
+def test_prbs7_starts_with_the_known_bits():
+    # x^7 + x^6 + 1 from all ones; x^7 + x^3 + 1 starts 000111011000...
+    bits = "000000100000110000101000111100"
+    expected = [1.0 if bit == "1" else -1.0 for bit in bits]
+    assert prbs7(len(bits)).tolist() == expected
+
+
 def test_prbs7_needs_a_count():
     with pytest.raises(ValueError, match="at least 1"):
         prbs7(0)
@@ -79,6 +86,14 @@ def test_windowed_step_reads_as_the_carrier_track(grid):
     assert np.max(np.abs(plain - values)) > 1
 
 
+@pytest.mark.parametrize("periods", [1.5, 0.5, 2.001])
+def test_windowed_step_of_a_part_period_window_raises(periods):
+    # the image at -f only cancels over whole periods, so such a window has no meaning here
+    f = 3 * F_IN
+    with pytest.raises(ValueError, match="not a whole number of periods"):
+        windowed_step(np.array([20e-9, 21e-9]), periods / f, 20e-9, 40.0, 180.0, 2e-9, 0.5e-9, f)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda t, p: (t[t > 78.5e-9], p[t > 78.5e-9]), "at least 3 and 9"),
     (lambda t, p: (t, np.where(t > 90e-9, np.nan, p)), "non-finite"),
@@ -116,6 +131,16 @@ def test_bus_edges_in_a_moving_phase_solve_their_own_time():
     edges = bus_edges(phase, F_IN, 0.25, 30 * period)
     n = np.arange(edges.size)
     assert edges == pytest.approx((n + 0.25 + phase(edges) / 360) * period, rel=1e-9)
+
+
+def test_bus_edges_out_of_order_raise():
+    # the phase falls by one and a half cycles within a third of a cycle
+    period = 1 / F_IN
+
+    def phase(t):
+        return first_order_phase(t, [10 * period], [-540.0], 0.3e-9)
+    with pytest.raises(ValueError, match="not in order"):
+        bus_edges(phase, F_IN, 0.25, 30 * period)
 
 
 def test_bus_pwl_pieces_add_up_to_the_whole_waveform():

@@ -127,6 +127,34 @@ def test_missing_middle_node_raises():
         stack_currents(levels, VDD, gate_table(0.01, False), gate_table(0.02, True))
 
 
+def six_stacks(value, samples=3):
+    return {name: np.full(samples, value) for name in STACKS}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rail, drain: ({}, drain), "currents are given for"),
+    (lambda rail, drain: (rail, {name: drain[name] for name in drain if name != "pd3"}), "pd3"),
+    (lambda rail, drain: (rail, {**drain, "pu2": drain["pu2"][:2]}), "shape"),
+    (lambda rail, drain: ({**rail, "pd1": np.array([0.01, np.nan, 0.01])}, drain), "non-finite"),
+    (lambda rail, drain: ({name: np.zeros(0) for name in rail}, {name: np.zeros(0) for name in drain}),
+     "at least one sample"),
+])
+def test_through_currents_of_garbled_stacks_raise(change, message):
+    with pytest.raises(ValueError, match=message):
+        through_currents(*change(six_stacks(0.01), six_stacks(0.02)))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda currents: {}, "currents are given for"),
+    (lambda currents: {name: currents[name] for name in currents if name.startswith("pu")}, "pd1"),
+    (lambda currents: {**currents, "pd2": np.ones(4)}, "shape"),
+    (lambda currents: {**currents, "pu3": np.array([0.0, np.inf, 0.0])}, "non-finite"),
+])
+def test_shoot_through_of_garbled_stacks_raises(change, message):
+    with pytest.raises(ValueError, match=message):
+        shoot_through(change(six_stacks(0.01)))
+
+
 @pytest.mark.parametrize("up, down", [(0.030, 0.010), (0.010, 0.030)])
 def test_shoot_through_is_the_smaller_side(up, down):
     currents = {"pu1": np.array([up / 2, 0.0]), "pu2": np.array([up / 2, 0.02]),
@@ -188,3 +216,31 @@ def test_mean_of_a_ramp_and_last_excursion(grid):
     assert last_outside(t, settling, -1.0, 0.1, 10e-9, 90e-9) < 40e-9
     assert last_outside(t, settling, -1.0, 0.1, 10e-9, 90e-9) > 39.9e-9
     assert last_outside(t, settling, -1.0, 0.1, 50e-9, 90e-9) == pytest.approx(50e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t, v: (t[:0], v[:0]), "at least 2 samples"),
+    (lambda t, v: (t, v[:-1]), "shape"),
+    (lambda t, v: (t, np.where(t > 50e-9, np.nan, v)), "non-finite"),
+    (lambda t, v: (t[::-1], v), "does not increase"),
+])
+def test_mean_and_last_outside_of_garbled_records_raise(grid, change, message):
+    t = grid(100e-9, 10e-12, seed=6)
+    v = 1e7 * t
+    with pytest.raises(ValueError, match=message):
+        mean(*change(t, v), 20e-9, 60e-9)
+    with pytest.raises(ValueError, match=message):
+        last_outside(*change(t, v), -1.0, 0.1, 20e-9, 60e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.1, -1.0), (float("nan"), 0.1), (-1.0, float("nan"))])
+def test_last_outside_of_an_empty_band_raises(grid, low, high):
+    t = grid(100e-9, 10e-12, seed=6)
+    with pytest.raises(ValueError, match="band"):
+        last_outside(t, 1e7 * t, low, high, 20e-9, 60e-9)
+
+
+def test_mean_over_an_empty_window_raises(grid):
+    t = grid(100e-9, 10e-12, seed=6)
+    with pytest.raises(ValueError, match="empty"):
+        mean(t, 1e7 * t, 60e-9, 60e-9)
