@@ -38,3 +38,8 @@ def square():
 @pytest.fixture
 def cases():
     return Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture
+def fixtures():
+    return Path(__file__).resolve().parent / "fixtures"

@@ -13,8 +13,8 @@ def netlist(cases):
 
 
 @pytest.fixture
-def library(cases):
-    return (cases / "cells_library.spice").read_text()
+def library(fixtures):
+    return (fixtures / "cells_library.spice").read_text()
 
 
 def instances(text):
