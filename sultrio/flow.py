@@ -53,6 +53,14 @@ def worst_slack_ns(text, kind):
     return value
 
 
+def unannotated_nets(text):
+    """Driven nets left without parasitics, as flow/timing.tcl counts them after read_spef."""
+    values = re.findall(r"^unannotated nets (\d+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise ValueError(f"{len(values)} lines of unannotated nets, one expected")
+    return int(values[0])
+
+
 def figures(work):
     """route_violations, and setup and hold slack at each corner and the worst of them."""
     work = Path(work)
@@ -61,6 +69,9 @@ def figures(work):
     result = {"route_violations": route_violations(report, log)}
     for corner in CORNERS:
         text = _read(work / f"timing_{corner}.log")
+        missing = unannotated_nets(text)
+        if missing:
+            raise ValueError(f"timing_{corner}.log: {missing} nets have no parasitics")
         result[f"setup_slack_{corner}_ns"] = worst_slack_ns(text, "max")
         result[f"hold_slack_{corner}_ns"] = worst_slack_ns(text, "min")
     result["setup_slack_ns"] = min(result[f"setup_slack_{c}_ns"] for c in CORNERS)

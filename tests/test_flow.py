@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from sultrio.flow import DESIGN, figures, route_violations, worst_slack_ns
+from sultrio.flow import DESIGN, figures, route_violations, unannotated_nets, worst_slack_ns
 
 
 def read(cases, name):
@@ -59,14 +59,35 @@ def work_folder(tmp_path, cases, slow, fast):
     ("worst slack max -1.5\nworst slack min 0.3\n", "worst slack max 2.0\nworst slack min -0.2\n", -1.5, -0.2),
 ])
 def test_worst_corner_in_either_order(tmp_path, cases, slow, fast, setup, hold):
-    result = figures(work_folder(tmp_path, cases, slow, fast))
+    annotated = "unannotated nets 0\n"
+    result = figures(work_folder(tmp_path, cases, annotated + slow, annotated + fast))
     assert result["route_violations"] == 0
     assert result["setup_slack_ns"] == pytest.approx(setup)
     assert result["hold_slack_ns"] == pytest.approx(hold)
 
 
+def test_unannotated_nets_are_counted(cases):
+    assert unannotated_nets(read(cases, "timing_good.log")) == 0
+    assert unannotated_nets(read(cases, "timing_unannotated.log")) == 1
+    with pytest.raises(ValueError, match="0 lines of unannotated nets"):
+        unannotated_nets(read(cases, "timing_hold_missing.log"))
+
+
+def test_log_of_a_partial_spef_fails(tmp_path, cases):
+    good = read(cases, "timing_good.log")
+    work = work_folder(tmp_path, cases, good, read(cases, "timing_unannotated.log"))
+    with pytest.raises(ValueError, match="timing_fast.log: 1 nets have no parasitics"):
+        figures(work)
+    (work / "timing_fast.log").write_text(good.replace("unannotated nets 0\n", ""))
+    with pytest.raises(ValueError, match="0 lines of unannotated nets"):
+        figures(work)
+    (work / "timing_fast.log").write_text(good.replace("worst slack min 0.9313\n", ""))
+    with pytest.raises(ValueError, match="0 lines of worst min slack"):
+        figures(work)
+
+
 def test_missing_corner_fails(tmp_path, cases):
-    work = work_folder(tmp_path, cases, "worst slack max 4.5\nworst slack min 0.9\n", "")
+    work = work_folder(tmp_path, cases, read(cases, "timing_good.log"), "")
     (work / "timing_fast.log").unlink()
     with pytest.raises(ValueError, match="timing_fast.log: no such file"):
         figures(work)
