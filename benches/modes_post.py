@@ -22,6 +22,12 @@ GUARD = 0.25
 CORE = "v(xtop.xtx.xcore.{})"
 NETS = ["ab", "bb", "cb"] + [stack[3] for stack in stage.STACKS.values()]
 
+# At tt the table check reads 0.65 to 0.87%. On the schematic core the shoot-through
+# estimate stays within 0.45 mA of the device currents and the pull-up sum within 11.4 mA,
+# on single samples of fast edges where a stack carries 110 mA. We allow about twice that,
+# which a factor of 2 or a swapped sign (7 mA at the 3.6 mA restart peak) still exceeds.
+BOUNDS = {"table_check_pct": 2.0, "difference_ma": 1.0, "pullup_difference_ma": 20.0}
+
 TABLE_DECK = """* output-stage stack devices, current from the rail side against their node voltages
 .lib {lib} {process}
 .temp {temp}
@@ -48,6 +54,14 @@ SWEEP = """alter vs_{kind} dc = {source:.6f}
 dc vd_{kind} {drain_low:.6f} {drain_high:.6f} {drain_step:.6f} vg_{kind} {gate_low:.6f} {gate_high:.6f} {gate_step:.6f}
 let current = {sign}i(vd_{kind})
 wrdata {kind}_{index:02d}.dat v(drain_{kind}) v(gate_{kind}) v(source_{kind}) current"""
+
+
+def excess(name, value):
+    """Why a judged figure fails its bound, or None when it passes."""
+    bound = BOUNDS[name]
+    if not math.isfinite(value) or abs(value) > bound:
+        return f"{name} = {value:.2f} is beyond its bound of {bound:g}"
+    return None
 
 
 def device_tables(run, vdd):
@@ -87,6 +101,7 @@ def device_tables(run, vdd):
 class Record:
     def __init__(self, run, vdd):
         self.vdd = vdd
+        self.failures = []
         self.w = read_wrdata(os.path.join(run, "modes.dat"))
         self.t = self.w["time"]
         self.nets = {name: self.w[CORE.format(name)] for name in NETS}
@@ -97,6 +112,12 @@ class Record:
         self.pullup = sum(rail[name] for name in rail if name.startswith("pu"))
         self.supplies = {"vddpa": -self.w["i(vpa)"], "vddd": -self.w["i(vdd)"],
                          "vdda": -self.w["i(vda)"], "vccd": -self.w["i(vcc)"]}
+
+    def judge(self, name, value):
+        print(f"{name} = {value:.2f}")
+        failure = excess(name, value)
+        if failure:
+            self.failures.append(failure)
 
     def edges(self, name, edge):
         return measure.crossings(self.t, self.w[name], self.vdd / 2, edge)
@@ -138,7 +159,7 @@ class Record:
         table = stage.mean(self.t, self.pullup, t0, t1)
         supply = stage.mean(self.t, self.supplies["vddpa"], t0, t1)
         print(f"steady_vddpa_ma = {supply * 1e3:.3f}")
-        print(f"table_check_pct = {measure.error_pct(table, supply):.2f}")
+        self.judge("table_check_pct", measure.error_pct(table, supply))
         return steady_ma
 
     def change(self, label, t0, t1, steady_ma):
@@ -172,84 +193,85 @@ class Record:
         print(f"{label}_ring_swing_mv = {stage.peak(self.t, swing, t_end - STATIC_SPAN, t_end)[0] * 1e3:.2f}")
 
 
-def en_case(r):
-    falls = r.edges("v(en)", "fall")
-    rises = r.edges("v(en)", "rise")
+def en_case(record):
+    falls = record.edges("v(en)", "fall")
+    rises = record.edges("v(en)", "rise")
     if falls.size != 1 or rises.size != 2:
         raise SystemExit(f"error: EN has {falls.size} falls and {rises.size} rises, expected 1 and 2")
     t_off, t_on = falls[0], rises[1]
 
-    steady_ma = r.steady(t_off)
-    before = r.carrier_phase_deg(t_off)
-    r.change("stop", t_off, t_on, steady_ma)
-    r.ring_stop("stop", t_off, t_on)
-    drain_low = stage.last_outside(r.t, r.w["v(xtop.xtx.drn)"], -r.vdd, 0.1 * r.vdd, t_off, t_on)
+    steady_ma = record.steady(t_off)
+    before = record.carrier_phase_deg(t_off)
+    record.change("stop", t_off, t_on, steady_ma)
+    record.ring_stop("stop", t_off, t_on)
+    drain_low = stage.last_outside(record.t, record.w["v(xtop.xtx.drn)"], -record.vdd,
+                                   0.1 * record.vdd, t_off, t_on)
     print(f"stop_drain_ns = {(drain_low - t_off) * 1e9:.2f}")
-    r.static("stop", t_on)
+    record.static("stop", t_on)
 
-    r.change("restart", t_on, r.t[-1], steady_ma)
-    after = r.relock("restart", t_on)
+    record.change("restart", t_on, record.t[-1], steady_ma)
+    after = record.relock("restart", t_on)
     print(f"restart_phase_shift_deg = {measure.wrap(after - np.mod(-before, 360), 360):.2f}")
 
 
-def test_case(r):
-    entries = r.edges("v(test)", "rise")
-    exits = r.edges("v(test)", "fall")
+def test_case(record):
+    entries = record.edges("v(test)", "rise")
+    exits = record.edges("v(test)", "fall")
     if entries.size != 1 or exits.size != 1:
         raise SystemExit(f"error: TEST has {entries.size} rises and {exits.size} falls, expected 1 each")
     t_entry, t_exit = entries[0], exits[0]
-    steps = r.edges("v(tck)", "rise")
+    steps = record.edges("v(tck)", "rise")
     steps = steps[(steps > t_entry) & (steps < t_exit)]
     if steps.size < 1:
         raise SystemExit("error: no rising TCK edge while TEST is high")
 
-    steady_ma = r.steady(t_entry)
-    r.change("test", t_entry, t_exit, steady_ma)
-    r.ring_stop("test", t_entry, steps[0])
+    steady_ma = record.steady(t_entry)
+    record.change("test", t_entry, t_exit, steady_ma)
+    record.ring_stop("test", t_entry, steps[0])
 
     # states 1, 2, 3 ... from TEST entry, each read at the end of its TCK period
     ends = np.append(steps, t_exit)
     wrong = 0
     for index, end in enumerate(ends, start=1):
-        state = r.static(f"state{index}", end)
+        state = record.static(f"state{index}", end)
         wrong += state != index
     print(f"test_states_wrong = {wrong}")
 
-    r.change("exit", t_exit, r.t[-1], steady_ma)
-    r.relock("exit", t_exit)
+    record.change("exit", t_exit, record.t[-1], steady_ma)
+    record.relock("exit", t_exit)
 
 
-def refclk_case(r):
-    rises = r.edges("v(refclk)", "rise")
+def refclk_case(record):
+    rises = record.edges("v(refclk)", "rise")
     gaps = np.diff(rises)
     index = int(np.argmax(gaps))
     if gaps[index] < 10 / F_IN:
         raise SystemExit("error: REFCLK never stops for 10 cycles")
     t_stop, t_restart = rises[index] + 1 / F_IN, rises[index + 1]
 
-    steady_ma = r.steady(t_stop)
-    locked = {name: stage.mean(r.t, current, t_stop - STEADY_SPAN, t_stop)
-              for name, current in r.supplies.items()}
-    r.change("free", t_stop, t_restart, steady_ma)
+    steady_ma = record.steady(t_stop)
+    locked = {name: stage.mean(record.t, current, t_stop - STEADY_SPAN, t_stop)
+              for name, current in record.supplies.items()}
+    record.change("free", t_stop, t_restart, steady_ma)
 
     # free-running carrier after 20 ns without injection, over whole carrier cycles
     t0 = t_stop + 20e-9
-    carrier = measure.frequency(r.t, r.w["v(load)"], 0.0, t0, t_restart, group=3)
+    carrier = measure.frequency(record.t, record.w["v(load)"], 0.0, t0, t_restart, group=3)
     print(f"free_mhz = {carrier / 3e6:.3f}")
     t1 = t0 + math.floor((t_restart - t0) * carrier / 3) * 3 / carrier
-    print(f"free_pout_dbm = {measure.power_dbm(r.t, r.w['v(load)'], carrier, 50.0, t0, t1):.3f}")
-    for name, current in r.supplies.items():
-        change = stage.mean(r.t, current, t0, t1) - locked[name]
+    print(f"free_pout_dbm = {measure.power_dbm(record.t, record.w['v(load)'], carrier, 50.0, t0, t1):.3f}")
+    for name, current in record.supplies.items():
+        change = stage.mean(record.t, current, t0, t1) - locked[name]
         print(f"free_{name}_change_ua = {change * 1e6:.2f}")
 
-    r.change("restart", t_restart, r.t[-1], steady_ma)
-    r.relock("restart", t_restart)
+    record.change("restart", t_restart, record.t[-1], steady_ma)
+    record.relock("restart", t_restart)
 
 
-def check_case(r):
+def check_case(record):
     """The node-voltage estimate against the schematic devices' own channel currents."""
     devices = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "devices.dat"))
-    if devices["time"].shape != r.t.shape or np.ptp(devices["time"] - r.t) > 0:
+    if devices["time"].shape != record.t.shape or np.ptp(devices["time"] - record.t) > 0:
         raise SystemExit("error: devices.dat and modes.dat have other time points")
 
     # ngspice gives the size of a BSIM4 drain current, so its sign comes from the device's
@@ -257,23 +279,23 @@ def check_case(r):
     rail, drain = {}, {}
     for index, (name, (rail_net, _, _, middle)) in enumerate(stage.STACKS.items()):
         kind = "pfet" if rail_net == "vddpa" else "nfet"
-        level = r.vdd if rail_net == "vddpa" else 0.0
+        level = record.vdd if rail_net == "vddpa" else 0.0
         number = 11 + 2 * index
-        for side, device, high, low in ((drain, number, r.nets["drn"], r.nets[middle]),
-                                        (rail, number + 1, r.nets[middle], level)):
+        for side, device, high, low in ((drain, number, record.nets["drn"], record.nets[middle]),
+                                        (rail, number + 1, record.nets[middle], level)):
             size = devices[f"@m.xtop.xtx.xcore.xm{device}.msky130_fd_pr__{kind}_01v8[id]"]
             side[name] = size * np.sign(high - low) * (-1.0 if kind == "pfet" else 1.0)
     through = stage.shoot_through(stage.through_currents(rail, drain))
 
-    t_off = r.edges("v(en)", "fall")[0]
-    t_on = r.edges("v(en)", "rise")[-1]
+    t_off = record.edges("v(en)", "fall")[0]
+    t_on = record.edges("v(en)", "rise")[-1]
     for label, t0, t1 in (("steady", t_off - STEADY_SPAN, t_off), ("stop", t_off, t_on),
-                          ("restart", t_on, r.t[-1])):
-        print(f"{label}_peak_ma = {r.peak_ma(t0, t1):.2f}")
-        print(f"{label}_device_peak_ma = {stage.peak(r.t, through, t0, t1)[0] * 1e3:.2f}")
-    print(f"difference_ma = {np.max(np.abs(through - r.through)) * 1e3:.2f}")
+                          ("restart", t_on, record.t[-1])):
+        print(f"{label}_peak_ma = {record.peak_ma(t0, t1):.2f}")
+        print(f"{label}_device_peak_ma = {stage.peak(record.t, through, t0, t1)[0] * 1e3:.2f}")
+    record.judge("difference_ma", np.max(np.abs(through - record.through)) * 1e3)
     pullup = sum(rail[name] for name in rail if name.startswith("pu"))
-    print(f"pullup_difference_ma = {np.max(np.abs(pullup - r.pullup)) * 1e3:.2f}")
+    record.judge("pullup_difference_ma", np.max(np.abs(pullup - record.pullup)) * 1e3)
 
 
 CASES = {"en": en_case, "test": test_case, "refclk": refclk_case, "check": check_case}
@@ -284,7 +306,10 @@ def main():
         raise SystemExit(f"usage: modes_post.py {{{','.join(CASES)}}}")
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    CASES[sys.argv[1]](Record(run, vdd))
+    record = Record(run, vdd)
+    CASES[sys.argv[1]](record)
+    if record.failures:
+        raise SystemExit("error: " + "\n       ".join(record.failures))
 
 
 if __name__ == "__main__":
