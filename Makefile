@@ -19,7 +19,7 @@ $(BENCHES):
 phases:
 	$(SIGNOFF) sim $(CONFIG) phases --corner tt --samples 8
 
-# one point of the lock sweep; FIN=310e6 PHASE=120 for another
+# one point of the lock sweep (FIN=310e6 PHASE=120 for another)
 FIN ?= 300e6
 PHASE ?= 0
 lock:
@@ -33,8 +33,8 @@ lock-plots:
 	    cp $$(find build/plots/lock_$$phase -name lock.dat | head -n 1) build/plots/lock_$$phase.dat; \
 	done
 
-# mode changes on the top level (EN, TEST, REFCLK), each once outside CI, three at a time;
-# needs make layout fold seq-netlist first
+# Mode changes on the top level (EN, TEST, REFCLK), each run once outside CI, three at a time.
+# They need make layout fold seq-netlist first.
 MODES := modes_en modes_test modes_refclk
 modes:
 	mkdir -p build/modes
@@ -89,10 +89,11 @@ build/model/sultrio_stage.osdi: model/sultrio_stage.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# the model's fit and its output power against the transistors; the BPSK record on the model
+# model fit and output power against the transistors
 model-bench: model
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0
 
+# BPSK record on the model
 evm: model
 	$(SIGNOFF) sim $(CONFIG) evm --corner tt --samples 0
 
@@ -106,7 +107,7 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null
 	test -s build/layout/sultrio_core.gds
 
-# Magic's extraction has a transistor a finger; the benches take it folded back
+# Magic extracts a transistor a finger. The benches take them folded back.
 fold:
 	$(SIGNOFF) extract layout/extract.toml sultrio_core
 	$(PYTHON) -m sultrio.fold build/extracted/sultrio_core.spice build/layout/sultrio_core_folded.spice
@@ -124,7 +125,7 @@ seq:
 	$(SIGNOFF) sim $(CONFIG) seq --corner tt
 
 FLOW_HOME ?= /opt/orfs/flow
-HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_SYNTH := build/seq/results/sky130hd/sultrio_seq/base/1_2_yosys.v
 SEQ_PORTS := tck rst_n test en ring_en force_en force2 force1 force0 \
     sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd vss
@@ -134,9 +135,9 @@ seq-netlist:
 	rm -rf build/seq
 	env MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	    WORK_HOME=$(CURDIR)/build/seq SULTRIO_ROOT=$(CURDIR) $(CURDIR)/$(SEQ_SYNTH)
-	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
 	    read_verilog $(SEQ_SYNTH); hierarchy -top sultrio_seq; write_json build/seq/sultrio_seq.json"
-	$(PYTHON) -m sultrio.gates build/seq/sultrio_seq.json $(HD)/spice/sky130_fd_sc_hd.spice \
+	$(PYTHON) -m sultrio.gates build/seq/sultrio_seq.json $(SC_HD)/spice/sky130_fd_sc_hd.spice \
 	    build/seq/sultrio_seq.spice --top sultrio_seq --ports "$(SEQ_PORTS)"
 
 flow:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-import model as stage
+import model as model_bench
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO))
@@ -73,7 +73,7 @@ option numdgt=10
 wrdata lock.dat v(load)
 .endc
 """
-    stage.simulate(work, "lock", body)
+    model_bench.simulate(work, "lock", body)
     w = read_wrdata(work / "lock.dat")
     t, v = w["time"], w["v(load)"]
 
@@ -82,14 +82,14 @@ wrdata lock.dat v(load)
     before = (cycles > T_STEP - 10e-9) & (cycles < T_STEP)
     spread = np.ptp(phases[before])
     if spread > SETTLED_DEG:
-        raise stage.SimulationError(f"the output phase moves by {spread:.2f} deg in the 10 ns before the step, "
+        raise model_bench.SimulationError(f"the output phase moves by {spread:.2f} deg in the 10 ns before the step, "
                                     "so the ring is not locked")
 
     # The response takes two or three input cycles, so it is fitted on output cycles.
     track_times, track = measure.carrier_phase_track_deg(t, v, 3 * F_IN, 3 * F_IN, T_RUN, T_RUN, t[-1])
     fit = evm.fit_first_order(track_times, track, T_STEP, 1 / (3 * F_IN), 3 * F_IN)
     if abs(abs(fit["step_deg"]) - 3 * STEP_DEG) > 20:
-        raise stage.SimulationError(f"the output phase stepped by {fit['step_deg']:.1f} deg, "
+        raise model_bench.SimulationError(f"the output phase stepped by {fit['step_deg']:.1f} deg, "
                                     f"not about {3 * STEP_DEG:.0f}")
     return fit, track_times, track
 
@@ -129,7 +129,7 @@ vpa vddpa 0 {vdd:.6g}
 {sources}
 nstage ab bb cb drn vddpa 0 stage
 {card}
-{stage.lmatch_load()}
+{model_bench.lmatch_load()}
 .options interp
 .save v(load)
 .tran {T_SAMPLE:g} {stop:g} 0 {T_MAX_STEP:g}
@@ -141,7 +141,7 @@ option numdgt=10
 wrdata record.dat v(load)
 .endc
 """
-    stage.simulate(work, "record", body)
+    model_bench.simulate(work, "record", body)
     return read_wrdata(work / "record.dat")
 
 
@@ -163,10 +163,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     lock, track_times, track = run_lock(work, vdd)
-    drive_n, drive_p = stage.run_dc(work, vdd)
-    caps = stage.run_ac(work, vdd)
-    _, gate, cgate = stage.run_driver(work, vdd)
-    card = stage.model_card(drive_n, drive_p, caps, cgate)
+    drive_n, drive_p = model_bench.run_dc(work, vdd)
+    caps = model_bench.run_ac(work, vdd)
+    _, gate, cgate = model_bench.run_driver(work, vdd)
+    card = model_bench.model_card(drive_n, drive_p, caps, cgate)
 
     symbols = evm.prbs7(LEAD_SYMBOLS + SYMBOLS)
     phase = injection_phase(symbols, lock["tau_s"], lock["delay_s"])
@@ -200,6 +200,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (stage.SimulationError, ValueError) as error:
+    except (model_bench.SimulationError, ValueError) as error:
         print(f"evm bench failed: {error}", file=sys.stderr)
         sys.exit(1)

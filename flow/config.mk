@@ -1,4 +1,5 @@
-# sultrio_seq on sky130hd; flow/run.sh and make seq-netlist set SULTRIO_ROOT
+# sultrio_seq on sky130hd
+# flow/run.sh and make seq-netlist set SULTRIO_ROOT.
 export DESIGN_NAME = sultrio_seq
 export PLATFORM = sky130hd
 export SYNTH_HDL_FRONTEND = slang

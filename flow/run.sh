@@ -14,7 +14,7 @@ rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
 
-# synthesis to the final report; the GDS is not streamed
+# synthesis to the final report, with no GDS streamed
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     SULTRIO_ROOT="$root" NUM_CORES="${NUM_CORES:-$(nproc)}" \
     "$work/logs/$design/6_report.log" "$work/results/$design/6_final.sdc"
