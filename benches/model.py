@@ -174,7 +174,7 @@ def run_ac(work, vdd):
             control += [f"ac lin 1 {F_AC:g} {F_AC:g}", "let y = -i(vsns)",
                         "let yr = real(y)", "let yi = imag(y)", f'echo "mid {branch} {sense} $&yr $&yi"']
 
-    sels = "\n".join([f"vsel{k} sw{k} 0 0\nrsel{k} sw{k} sel{k} 100" for k in range(6)] + ["rs6 sel6 0 100"])
+    select_sources = "\n".join([f"vsel{k} sw{k} 0 0\nrsel{k} sw{k} sel{k} 100" for k in range(6)] + ["rs6 sel6 0 100"])
     body = f"""
 vdd vddd 0 {vdd:.6g}
 vpa vddpa 0 {vdd:.6g}
@@ -187,7 +187,7 @@ vc sc 0 0
 ra sa a {R_DRIVE}
 rb sb b {R_DRIVE}
 rc sc c {R_DRIVE}
-{sels}
+{select_sources}
 {CORE}
 .control
 {chr(10).join(control)}
@@ -213,7 +213,12 @@ rc sc c {R_DRIVE}
     cdrn = float(np.mean(drain)) - cmid_pu - cmid_pd
     if cdrn <= 0:
         raise SimulationError(f"drain capacitance {np.mean(drain):.4g} F is less than two middle nodes")
-    return {"cdrn": cdrn, "cmid_pu": float(cmid_pu), "cmid_pd": float(cmid_pd), "cdrn_state": drain}
+
+    # the pull-up states are those with two phases high
+    pull_up = [sum(state) == 2 for state in STATES]
+    return {"cdrn": cdrn, "cmid_pu": float(cmid_pu), "cmid_pd": float(cmid_pd),
+            "cdrn_pu_on": float(np.mean([c for c, up in zip(drain, pull_up) if up])),
+            "cdrn_pd_on": float(np.mean([c for c, up in zip(drain, pull_up) if not up]))}
 
 
 # Driver edges
@@ -360,6 +365,8 @@ def main():
         print(f"vs_{kind}_mv = {drive['vs'] * 1e3:.2f}")
         print(f"drive_fit_{kind}_rms_pct = {drive['rms_pct']:.2f}")
     print(f"cdrn_pf = {caps['cdrn'] * 1e12:.4f}")
+    print(f"cdrn_pu_on_pf = {caps['cdrn_pu_on'] * 1e12:.4f}")
+    print(f"cdrn_pd_on_pf = {caps['cdrn_pd_on'] * 1e12:.4f}")
     print(f"cmid_pu_pf = {caps['cmid_pu'] * 1e12:.4f}")
     print(f"cmid_pd_pf = {caps['cmid_pd'] * 1e12:.4f}")
     print(f"cgate_pf = {cgate * 1e12:.4f}")
