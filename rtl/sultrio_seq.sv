@@ -1,17 +1,7 @@
-// Test-mode sequencer of the output stage. With TEST low it needs no clock: EN enables the ring,
-// and EN low forces state 2 (PD1, output low). With TEST high the ring is stopped, the drivers are
-// forced from three flops that step one state on each rising TCK, and the sense gates of the
+// Test-mode sequencer of the output stage. With TEST low, EN enables the ring and EN low forces
+// state 2 (PD1, output low), with no clock needed. With TEST high the ring is stopped and three
+// flops force the drivers, stepping one state on each rising TCK, while the sense gates of the
 // conducting branch and of the drain are selected.
-//
-// Any input may change at any time against TCK. TEST low or RST_N low sets state 1 at once, and
-// state 1 differs from the next state only in C, so a release close to an edge gives state 1 or 2.
-// EN acts only while TEST is low, through two gates to ring_en and force_en, which are complements,
-// so the drivers pass either the ring or the forced code and never a mix. In the gate netlist at
-// tt, force_en leads ring_en by 1.8 ns when EN rises and by 0.9 ns when it falls. The forced code
-// comes straight from the flops, and the twisted ring changes one flop a step, so a metastable flop
-// settles to the old or the new state. A pull-up needs two phases high and a pull-down two low, so
-// no code turns on both, and the only codes with three branches on (000, 111) go to state 1 at the
-// next edge.
 
 module sultrio_seq (
     input  logic       tck,
