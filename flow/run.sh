@@ -15,9 +15,14 @@ mkdir -p "$work"
 start=$(date +%s)
 
 # synthesis to the final report, with no GDS streamed
-make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+# The flow prints tens of thousands of lines, so they go to a log, whose end is shown on failure.
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     SULTRIO_ROOT="$root" NUM_CORES="${NUM_CORES:-$(nproc)}" \
-    "$work/logs/$design/6_report.log" "$work/results/$design/6_final.sdc"
+    "$work/logs/$design/6_report.log" "$work/results/$design/6_final.sdc" > "$work/flow.log" 2>&1; then
+    tail -n 60 "$work/flow.log"
+    echo "flow failed, log in $work/flow.log" >&2
+    exit 1
+fi
 
 for corner in slow fast; do
     case $corner in
