@@ -63,16 +63,7 @@ rten en ring_en 100
 vvc vc 0 {{vctrl}}
 vclk clk 0 {pwl_text(times, levels)}
 
-.save v(load)
-.tran 10p {T_LOCK:g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata lock.dat v(load)
-.endc
-"""
+{model_bench.load_record("lock", f".tran 10p {T_LOCK:g}")}"""
     model_bench.simulate(work, "lock", body)
     w = read_wrdata(work / "lock.dat")
     t, v = w["time"], w["v(load)"]
@@ -131,16 +122,7 @@ nstage ab bb cb drn vddpa 0 stage
 {card}
 {model_bench.lmatch_load()}
 .options interp
-.save v(load)
-.tran {T_SAMPLE:g} {stop:g} 0 {T_MAX_STEP:g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata record.dat v(load)
-.endc
-"""
+{model_bench.load_record("record", f".tran {T_SAMPLE:g} {stop:g} 0 {T_MAX_STEP:g}")}"""
     model_bench.simulate(work, "record", body)
     return read_wrdata(work / "record.dat")
 

@@ -223,6 +223,20 @@ rc sc c {R_DRIVE}
 
 # Driver edges
 
+def load_record(name, tran):
+    """Transient of the load voltage alone, written to NAME.dat."""
+    return f""".save v(load)
+{tran}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata {name}.dat v(load)
+.endc
+"""
+
+
 def lmatch_load():
     return "xlmatch drn rfout 0 sultrio_lmatch\ncc rfout load 100p\nrl load 0 50"
 
@@ -286,16 +300,7 @@ rf force 0 100
 {idle_pins()}
 {CORE}
 {lmatch_load()}
-.save v(load)
-.tran 10p {T_COMPARE:g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata transistors.dat v(load)
-.endc
-"""
+{load_record("transistors", f".tran 10p {T_COMPARE:g}")}"""
     simulate(work, "transistors", body)
     return output_power(work / "transistors.dat")
 
@@ -324,16 +329,7 @@ vpa vddpa 0 {vdd:.6g}
 nstage ab bb cb drn vddpa 0 stage
 {card}
 {lmatch_load()}
-.save v(load)
-.tran 10p {T_COMPARE:g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-option numdgt=10
-wrdata model.dat v(load)
-.endc
-"""
+{load_record("model", f".tran 10p {T_COMPARE:g}")}"""
     simulate(work, "model", body)
     return output_power(work / "model.dat")
 
