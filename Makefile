@@ -130,11 +130,14 @@ SEQ_SYNTH := build/seq/results/sky130hd/sultrio_seq/base/1_2_yosys.v
 SEQ_PORTS := tck rst_n test en ring_en force_en force2 force1 force0 \
     sel6 sel5 sel4 sel3 sel2 sel1 sel0 vccd vss
 
-# The flow's own synthesis alone. MAKEFLAGS is cleared so that our variables stay out of it.
+# The flow's own synthesis alone, logged in build/seq/synth.log. MAKEFLAGS is cleared so that our
+# variables stay out of it.
 seq-netlist:
 	rm -rf build/seq
+	mkdir -p build/seq
 	env MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	    WORK_HOME=$(CURDIR)/build/seq SULTRIO_ROOT=$(CURDIR) $(CURDIR)/$(SEQ_SYNTH)
+	    WORK_HOME=$(CURDIR)/build/seq SULTRIO_ROOT=$(CURDIR) $(CURDIR)/$(SEQ_SYNTH) \
+	    > build/seq/synth.log 2>&1 || { tail -n 60 build/seq/synth.log; exit 1; }
 	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; \
 	    read_verilog $(SEQ_SYNTH); hierarchy -top sultrio_seq; write_json build/seq/sultrio_seq.json"
 	$(PYTHON) -m sultrio.gates build/seq/sultrio_seq.json $(SC_HD)/spice/sky130_fd_sc_hd.spice \
