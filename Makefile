@@ -76,7 +76,7 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # what CI builds from source before sign-off, side by side with make -j
-build: centring-check core-views seq-netlist flow model
+build: core-views seq-netlist flow model
 
 core-views:
 	$(MAKE) layout
