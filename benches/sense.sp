@@ -41,7 +41,7 @@ csd sns_drn 0 1p
 + v(xtop.xtx.xcore.mid_pu1) v(xtop.xtx.xcore.mid_pd1) v(xtop.xtx.xcore.mid_pu2)
 + v(xtop.xtx.xcore.mid_pd2) v(xtop.xtx.xcore.mid_pu3) v(xtop.xtx.xcore.mid_pd3)
 + v(xtop.xtx.xcore.ab) v(xtop.xtx.xcore.bb) v(xtop.xtx.xcore.cb)
-.tran 10p 132n
+.tran 50p 132n
 
 .control
 run
