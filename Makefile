@@ -101,11 +101,14 @@ evm: model
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# Magic exits 0 after a Tcl error in its script, so the GDS is removed first and checked after
+# Magic exits 0 after a Tcl error in its script, so the GDS is removed first and checked after.
+# Its thousands of lines of output go to build/layout/magic.log.
 layout:
 	rm -f build/layout/sultrio_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null
-	test -s build/layout/sultrio_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sultrio_core.tcl </dev/null \
+	    > build/layout/magic.log 2>&1 || { tail -n 40 build/layout/magic.log; exit 1; }
+	test -s build/layout/sultrio_core.gds || { tail -n 40 build/layout/magic.log; exit 1; }
 
 # Magic extracts a transistor a finger. The benches take them folded back.
 fold:
