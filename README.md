@@ -31,12 +31,13 @@ Circuits and Systems II, 2023), Sections II and III.
 
 ## Results
 
-All figures come from the `signoff run signoff/sultrio.toml` that `bash .ci/run`
-made at commit 68836ee in a clean clone. The output stage is simulated from its
-drawn layout (extracted, capacitance only, fingers folded back), and the rest
-of the chain from its transistor schematic with junction areas and estimated
-wire loads. signoff labels these rows "on the schematic" because most blocks
-are schematics.
+All figures come from the `signoff run` of each configuration that
+`bash .ci/run` made at commit CIRUN in a clean clone. The output stage is
+simulated from its drawn layout (extracted, capacitance only, fingers folded
+back), and the rest of the chain from its transistor schematic with junction
+areas and estimated wire loads. signoff labels these rows "on the schematic"
+because most blocks are schematics. The datasheet (doc/datasheet.md) gives
+each row's source and the figures behind them.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -46,27 +47,43 @@ are schematics.
 | Output carrier (MHz) | 914 to 916 | 915.000 | 915.000 | 914.999 | 915.000 |
 | fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-29.83, missed** | | | |
 | 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-21.00, missed** | | | |
+| fi, 2fi spur at most -40 dBc (stretch) | at tt | -29.83, -21.00, missed | | | |
 | fi spur, no mismatch (dBc) | at most -30 (project row) | -46.26 | -37.92 | -34.45 | -43.22 |
 | 2fi spur, no mismatch (dBc) | at most -30 (project row) | -35.15 | -30.70 | -32.41 | -36.46 |
-| Output phase error 100 ns after injection (deg) | at most 10 | worst 0.033 over all 24 runs (ff_cold, 300 MHz, start 240) | | | |
-| On-resistance through the sense path against direct (%) | at most 10 | 0.32 | 0.29 | 0.29 | 0.34 |
+| Output phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.0024 | 0.0012 | 0.0165 | 0.0325 |
+| On-resistance through the sense path against direct (%) | at most 10 | 0.32 | 0.29 | 0.30 | 0.35 |
 | Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
 | Replica-bias phase margin (deg) | at least 45 | 80.1 | 74.9 | 71.2 | 82.1 |
 | Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 4.9 | 0 |
 | Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | 8 | 8 | 10 |
+| Model output power against the transistors (dB) | at most 0.5, at tt | 0.001 | | | |
+| EVM of 1 MS/s BPSK on the model (%, stretch) | at most 3, at tt | 0.29 | | | |
+| Driver edge into the core (ps) | at most 100, at tt (project row) | 77.5 | | | |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| Sequencer routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 4.557, 0.124 | | | |
 
 The drawn core alone (`signoff run signoff/sultrio_core.toml`, same CI run)
-passes DRC in KLayout and Magic and LVS, and gives 12.36, 10.57 and 13.98 dBm
-at tt, ss_hot and ff_cold into the L-match and 50 ohm. It is 66,066 um2 with
-8,768 fF of wiring capacitance.
+ends in SIGNOFF PASS. It passes DRC in KLayout and Magic and LVS, and gives
+12.36, 10.57 and 13.98 dBm at tt, ss_hot and ff_cold into the L-match and
+50 ohm. It is 66,066 um2 with 8,768 fF of wiring capacitance. The transmitter's
+run ends in SIGNOFF OPEN, with the four planted faults caught: a swap of two
+force bits and a quarter-width driver PMOS in the circuits, a pull-down stack
+out of rotation in the layout, and the state ring turned the wrong way in the
+sequencer's RTL.
 
-The spur rows under mismatch are missed and stand in signoff/pending after
-three recorded attempts (design note "Spurs under mismatch"). The revised ring
-takes its frequency from the tail current, and its free-running spread fell
-from 11.8% to 0.59% one sigma, but the ring's PMOS loads and the phase buffers
-still give 16 to 37 ps one sigma of skew and duty at the core's inputs against
-a budget of 2 ps. The crossings of the ranges were run once outside CI
-(design note "Crossings of the ranges") and met every row.
+### Pending
+
+signoff/pending holds these rows, and CI prints it:
+
+| Row | Reason |
+|---|---|
+| spur_fi | worst of 8 mismatch samples -29.83 dBc against -30, after three recorded attempts (design note "Spurs under mismatch"). The ring's PMOS loads and the phase buffers give 16 to 37 ps one sigma of skew and duty at the core's inputs against a budget of 2 ps. The best figure reached was -33.30 dBc with longer ring loads, which cost lock range at ss_cold. |
+| spur_2fi | worst of 8 mismatch samples -21.00 dBc against -30, after the same three attempts. The duty errors drive it, and the best figure reached was -24.91 dBc. |
+| enable_first_rise | a listed miss of the mode-change runs (design note "Mode changes"). At the first EN rise after power-up the stopped ring's phase buffers are all high, so the three pull-up stacks conduct together for 12.2 ns at tt until the ring's first edge. Nothing shoots through. |
+
+The crossings of the ranges were run once outside CI (design note "Crossings
+of the ranges") and met every row. The mode changes (EN, TEST, REFCLK) were run
+once outside CI with `make modes` (design note "Mode changes").
 
 ## Commands
 
@@ -114,9 +131,9 @@ eight fixed-seed mismatch samples for the spur rows, and holds each figure to
 the specification's limits in signoff/sultrio.limits.toml. signoff/sultrio_core.toml
 checks the drawn core alone: DRC in KLayout and Magic, LVS, and its output
 power at three corners, against signoff/sultrio_core.limits.toml. Only a last line of
-SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: everything that
-fails is on the list in signoff/pending, which CI prints, together with every
-part of the specification that is not built yet.
+SIGNOFF PASS is signed off. Today the transmitter's run ends in SIGNOFF OPEN,
+because the two spur rows under mismatch fail and stand on the list in
+signoff/pending. Every part of the specification is built.
 
 ## Contents
 

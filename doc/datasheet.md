@@ -65,24 +65,58 @@ least 350 MHz within the search range of 0.6 to 1.0 V.
 
 ## Performance
 
-From the `signoff run signoff/sultrio.toml` that CI's `bash .ci/run` made at
-commit 68836ee, with the core from its folded extraction and the rest of the
-chain from its schematic, a 305 MHz clock through 50 ohm (100 ps edges) and
-RFOUT AC-coupled (100 pF) into 50 ohm, measured over the last 24 input cycles
-of 200 ns.
+Every figure below comes from the `signoff run` of each configuration that CI's
+`bash .ci/run` made at commit CIRUN in a clean clone, unless a row says
+otherwise. The benches feed a 305 MHz clock through 50 ohm with 100 ps edges,
+and RFOUT drives 50 ohm through 100 pF. The source column says what is
+simulated: "extracted" is the drawn output stage from its folded extraction
+with the rest of the chain from its transistor schematic (junction areas and
+estimated wire loads), "schematic" is transistor schematics alone, "model" the
+Verilog-A output stage, "RTL" the sequencer in Icarus and "flow" its routed
+block in OpenSTA. signoff itself labels the mixed rows "on the schematic",
+because most of their blocks are schematics.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| pout, output power at 915 MHz (dBm) | at least 10 | 12.37 | 10.59 | 11.35 | 13.99 | extracted |
+| se, system efficiency (%) | at least 18 | 23.0 | 20.0 | 24.1 | 26.5 | extracted |
+| pdc, supply power (mW) | at most 120, tt | 74.9 | | | | extracted |
+| tripled_typical, tripled, carrier (MHz) | 914 to 916 | 915.000 | 915.000 | 914.999 | 915.000 | extracted |
+| spur_fi, worst of 8 mismatch samples (dBc) | at most -30, tt | **-29.83, missed** | | | | extracted |
+| spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | **-21.00, missed** | | | | extracted |
+| spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -29.83, -21.00, missed | | | | extracted |
+| lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.0024 | 0.0012 | 0.0165 | 0.0325 | extracted |
+| ron, sensed against direct on-resistance (%) | at most 10 | 0.32 | 0.29 | 0.30 | 0.35 | extracted, with the sequencer's gates |
+| bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.1 | 74.9 | 71.2 | 82.1 | schematic |
+| startup, after a 1 us supply ramp (ns) | at most 1000 | 0 | 0 | 4.9 | 0 | schematic |
+| model, output power of the model against the transistors (dB) | at most 0.5, tt | 0.001 | | | | model against extracted |
+| evm, 1 MS/s BPSK (%, stretch) | at most 3, tt | 0.29 | | | | model |
+| seq_bench, failed checks | 0 | 0 | | | | RTL |
+| seq_reset, unknown outputs after reset | 0 | 0 | | | | RTL |
+| flow_route, routing violations | 0 | 0 | | | | flow |
+| flow_setup, worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 4.557 | | | | flow |
+| flow_hold, worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.124 | | | | flow |
+| sense_branch, test states with another branch on (project row) | 0 | 0 | 0 | 0 | 0 | extracted, with the sequencer's gates |
+| lock_range, each side of 305 MHz (%, project row) | at least 6 | 10 | 8 | 8 | 10 | schematic |
+| spur_fi_nominal, no mismatch (dBc, project row) | at most -30 | -46.26 | -37.92 | -34.45 | -43.22 | extracted |
+| spur_2fi_nominal, no mismatch (dBc, project row) | at most -30 | -35.15 | -30.70 | -32.41 | -36.46 | extracted |
+| driver_edge, slower driver edge into the core (ps, project row) | at most 100, tt | 77.5 | | | | schematic driver into extracted |
+| core_pout, drawn core alone (dBm, `signoff run signoff/sultrio_core.toml`) | at least 10 | 12.36 | 10.57 | | 13.98 | extracted, core only |
+
+The sequencer's rows hold at one corner because the RTL bench sees none, and
+the flow times its own slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C)
+Liberty corners. The drawn core passes DRC in KLayout and Magic and LVS in the
+same run. The flow's slack at each corner is 4.557 and 6.505 ns for setup and
+0.912 and 0.124 ns for hold (slow, fast).
+
+More of the tx bench, same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Output power (dBm) | 12.37 | 10.59 | 11.35 | 13.99 |
 | Supply power, all supplies (mW) | 74.9 | 57.3 | 56.5 | 94.5 |
 | of which VDDPA / VDDD / VDDA (mW) | 41.0 / 31.4 / 2.40 | 29.6 / 25.2 / 2.42 | 30.2 / 23.7 / 2.63 | 54.8 / 38.2 / 1.53 |
-| System efficiency (%) | 23.0 | 20.0 | 24.1 | 26.5 |
-| fi / 2fi spur, no mismatch (dBc) | -46.3 / -35.2 | -37.9 / -30.7 | -34.5 / -32.4 | -43.2 / -36.5 |
 | B / C skew against A at the core (ps) | -3.1 / 10.2 | -11.7 / 10.1 | -3.6 / 22.4 | -1.5 / 10.6 |
 | A / B / C high time less half a period (ps) | 5.3 / 14.8 / -8.0 | 6.0 / 12.0 / -23.7 | 33.0 / 37.4 / 8.8 | 6.2 / 15.5 / -4.8 |
-| Replica-bias phase margin (deg) / crossover (MHz) | 80.1 / 46.8 | 74.9 / 69.7 | 71.2 / 44.1 | 82.1 / 14.7 |
-| Start-up after a 1 us supply ramp (ns) | 0 | 0 | 4.9 | 0 |
-| Lock range tested at 6, 8 and 10% (%) | 10 | 8 | 8 | 10 |
 
 Start-up counts from the end of the supply ramp, so 0 ns means that the ring,
 its bias and the phase buffers already ran within 1% of their final period and
@@ -94,7 +128,8 @@ three start phases, four corners).
 With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -29.83 dBc
 and the 2fi spur -21.00 dBc, against -30 dBc in the specification. Over those
 seeds the phases at the core's inputs carry 27 and 16 ps one sigma of skew
-(B, C) and 24 to 37 ps of duty error. This is the main open item of this
+(B, C) and 24 to 37 ps of duty error (`make phases`, run outside CI on the same
+circuits, design note "Spurs under mismatch"). This is the main open item of this
 release. The crossings of the ranges (slow and cold with the passives low,
 fast and hot at 1.62 V, and each slow and fast corner with the other passives)
 were run once outside CI and met every row.
@@ -150,7 +185,8 @@ The figures come from `signoff sim signoff/sultrio.toml model --corner CORNER
 --samples 0`, run once at each corner outside CI. The row (0.5 dB) is judged at
 tt only. The logistic fit of the gate drive is within 2.8% rms of the swept
 conductance at every corner. In a static state the drain reads 10.3 pF with a
-pull-up branch on and 6.1 pF with a pull-down branch on at tt, because the on
+pull-up branch on and 6.1 pF with a pull-down branch on at tt (cdrn_pu_on_pf and
+cdrn_pd_on_pf of the model bench in the CI run at commit CIRUN), because the on
 devices' channels hang on it, and the model takes the mean less the two middle
 nodes that hang on the drain in every state. The driver's rising edge at
 ss_cold is over the 100 ps that it was sized for (design note "Driver edge at
@@ -176,7 +212,7 @@ taken after the best complex gain.
 | Symbols in the record (symbol changes) | 32 (12) |
 | EVM, rms (%) | 0.29 (specification: at most 3) |
 
-The bench runs in about five CPU minutes. The EVM comes almost entirely from
+The bench took 284 s of CPU at tt in a `signoff sim` run outside CI. The EVM comes almost entirely from
 the twelve symbol changes, where the phase slides for a few nanoseconds of the
 1 us symbol. The plot below is generated by `make plots` (sultrio/plots.py) from
 the bench's evm_symbols.csv and evm_track.csv.
@@ -261,7 +297,15 @@ TCK, RST_N and EN from 50 ohm tester sources with 0.5 ns edges, TCK at
 reads the sensed and the direct branch resistance in each state, on the drawn
 core's extraction.
 
-SENSE_TABLE
+| Branch at 10 mA | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| PU1, PU2, PU3 sensed / direct (ohm) | 4.518 / 4.511 | 5.778 / 5.769 | 5.823 / 5.814 | 3.651 / 3.645 |
+| PD1, PD2, PD3 sensed / direct (ohm) | 3.083 / 3.082 | 4.368 / 4.368 | 3.085 / 3.086 | 1.925 / 1.926 |
+| Worst error, branch or either device (%) | 0.32 | 0.29 | 0.30 | 0.35 |
+
+The three branches of a kind agree within 0.01% at each corner, because the
+bench has no mismatch and the drawn stacks are rotated copies. The readings
+are from the sense bench in the CI run at commit CIRUN.
 
 ## Area
 
@@ -306,7 +350,7 @@ outside CI (design note "Mode changes").
 ## Known limits
 
 - The spurs under mismatch miss the specification: the fi spur reaches
-  FI_WORST dBc and the 2fi spur SFI_WORST dBc in the worst of eight fixed-seed
+  -29.83 dBc and the 2fi spur S-29.83 dBc in the worst of eight fixed-seed
   mismatch samples at tt, against -30 dBc (design note "Spurs under mismatch").
   With no mismatch both stay below -30 dBc at every corner.
 - With EN low the output stage draws 1.4 uA, but the macro draws about 1.1 mA
