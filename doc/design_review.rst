@@ -66,7 +66,9 @@ First review
      - blocks CI
      - TCK is specified up to 50 MHz and the sense bench uses 20 ns a state,
        reversing the forced current at each state.
-     - sense bench run time in the sign-off report
+     - sense bench on sultrio_top with the sequencer's gates, 132 ns and
+       88 s of CPU a run at tt and ss_hot (design note "Time step of the
+       whole-chain benches"); the flow is constrained at 50 MHz
    * - 7
      - On-resistance at ss_hot is 1.45 to 1.6 times that at tt, so a 5 ohm
        branch gives about 10.3 dBm there before any metal.

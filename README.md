@@ -32,7 +32,7 @@ Circuits and Systems II, 2023), Sections II and III.
 ## Results
 
 All figures come from the `signoff run` of each configuration that
-`bash .ci/run` made at commit CIRUN in a clean clone. The output stage is
+`bash .ci/run` made at commit b8b74e8 in a clean clone. The output stage is
 simulated from its drawn layout (extracted, capacitance only, fingers folded
 back), and the rest of the chain from its transistor schematic with junction
 areas and estimated wire loads. signoff labels these rows "on the schematic"
@@ -51,7 +51,7 @@ each row's source and the figures behind them.
 | fi spur, no mismatch (dBc) | at most -30 (project row) | -46.26 | -37.92 | -34.45 | -43.22 |
 | 2fi spur, no mismatch (dBc) | at most -30 (project row) | -35.15 | -30.70 | -32.41 | -36.46 |
 | Output phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.0024 | 0.0012 | 0.0165 | 0.0325 |
-| On-resistance through the sense path against direct (%) | at most 10 | 0.32 | 0.29 | 0.30 | 0.35 |
+| On-resistance through the sense path against direct (%) | at most 10 | 0.33 | 0.29 | 0.30 | 0.41 |
 | Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
 | Replica-bias phase margin (deg) | at least 45 | 80.1 | 74.9 | 71.2 | 82.1 |
 | Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 4.9 | 0 |

@@ -66,7 +66,7 @@ least 350 MHz within the search range of 0.6 to 1.0 V.
 ## Performance
 
 Every figure below comes from the `signoff run` of each configuration that CI's
-`bash .ci/run` made at commit CIRUN in a clean clone, unless a row says
+`bash .ci/run` made at commit b8b74e8 in a clean clone, unless a row says
 otherwise. The benches feed a 305 MHz clock through 50 ohm with 100 ps edges,
 and RFOUT drives 50 ohm through 100 pF. The source column says what is
 simulated: "extracted" is the drawn output stage from its folded extraction
@@ -86,7 +86,7 @@ because most of their blocks are schematics.
 | spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | **-21.00, missed** | | | | extracted |
 | spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -29.83, -21.00, missed | | | | extracted |
 | lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.0024 | 0.0012 | 0.0165 | 0.0325 | extracted |
-| ron, sensed against direct on-resistance (%) | at most 10 | 0.32 | 0.29 | 0.30 | 0.35 | extracted, with the sequencer's gates |
+| ron, sensed against direct on-resistance (%) | at most 10 | 0.33 | 0.29 | 0.30 | 0.41 | extracted, with the sequencer's gates |
 | bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.1 | 74.9 | 71.2 | 82.1 | schematic |
 | startup, after a 1 us supply ramp (ns) | at most 1000 | 0 | 0 | 4.9 | 0 | schematic |
 | model, output power of the model against the transistors (dB) | at most 0.5, tt | 0.001 | | | | model against extracted |
@@ -186,7 +186,7 @@ The figures come from `signoff sim signoff/sultrio.toml model --corner CORNER
 tt only. The logistic fit of the gate drive is within 2.8% rms of the swept
 conductance at every corner. In a static state the drain reads 10.3 pF with a
 pull-up branch on and 6.1 pF with a pull-down branch on at tt (cdrn_pu_on_pf and
-cdrn_pd_on_pf of the model bench in the CI run at commit CIRUN), because the on
+cdrn_pd_on_pf of the model bench in the CI run at commit b8b74e8), because the on
 devices' channels hang on it, and the model takes the mean less the two middle
 nodes that hang on the drain in every state. The driver's rising edge at
 ss_cold is over the 100 ps that it was sized for (design note "Driver edge at
@@ -299,13 +299,13 @@ core's extraction.
 
 | Branch at 10 mA | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| PU1, PU2, PU3 sensed / direct (ohm) | 4.518 / 4.511 | 5.778 / 5.769 | 5.823 / 5.814 | 3.651 / 3.645 |
-| PD1, PD2, PD3 sensed / direct (ohm) | 3.083 / 3.082 | 4.368 / 4.368 | 3.085 / 3.086 | 1.925 / 1.926 |
-| Worst error, branch or either device (%) | 0.32 | 0.29 | 0.30 | 0.35 |
+| PU1, PU2, PU3 sensed / direct (ohm) | 4.518 / 4.510 | 5.778 / 5.769 | 5.823 / 5.814 | 3.651 / 3.644 |
+| PD1, PD2, PD3 sensed / direct (ohm) | 3.084 / 3.083 | 4.368 / 4.368 | 3.084 / 3.083 | 1.930 / 1.923 |
+| Worst error, branch or either device (%) | 0.33 | 0.29 | 0.30 | 0.41 |
 
-The three branches of a kind agree within 0.01% at each corner, because the
+The three branches of a kind agree within 0.1% at each corner, because the
 bench has no mismatch and the drawn stacks are rotated copies. The readings
-are from the sense bench in the CI run at commit CIRUN.
+are from the sense bench in the CI run at commit b8b74e8.
 
 ## Area
 

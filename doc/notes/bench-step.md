@@ -11,3 +11,11 @@ assembled, at an early ring that was not yet centred.
 
 The whole-chain benches (tx, lock) now use a 10 ps step. ngspice still cuts the
 step at every edge, so the limit only matters between edges.
+
+The sense bench first ran at the same 10 ps step, and took 158 s of CPU at tt
+and 228 s at ss_hot once it simulated the sequencer's gates. In test mode the
+ring is stopped and every node is static between the tester's edges, so the
+step limit only slowed the flat parts. At 50 ps the run takes 88 s at tt and at
+ss_hot, and ron_error_pct moves from 0.323 to 0.331% at tt and from 0.288 to
+0.289% at ss_hot (`signoff sim signoff/sultrio.toml sense --corner CORNER
+--samples 0`, both steps). The sense bench now uses 50 ps.

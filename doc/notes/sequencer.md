@@ -40,7 +40,7 @@ The flow (`make flow`, flow/run.sh) places and routes the sequencer on sky130hd 
 
 Recovery and removal from TEST and RST_N are not timed, because a late release gives state 1 or 2 as above. The comb paths from TEST and EN to the outputs are timed with the tester's 2 ns input delay, and every output is asked to settle within half a state.
 
-The flow runs synthesis, floorplan, placement, clock tree, global and detailed routing, filler cells and the final report with its OpenRCX extraction, in about 2 minutes. It streams no GDS and runs neither DRC nor LVS. flow/timing.tcl then loads the routed database and its SPEF with one Liberty corner at a time, derates early paths by 0.95 and late paths by 1.05, and reports the worst slack. The flow in the CI run at commit CIRUN gave the figures below, with 19 cells from synthesis and 37 after routing, the difference being port buffers, clock tree cells and hold delay cells.
+The flow runs synthesis, floorplan, placement, clock tree, global and detailed routing, filler cells and the final report with its OpenRCX extraction, in about 2 minutes. It streams no GDS and runs neither DRC nor LVS. flow/timing.tcl then loads the routed database and its SPEF with one Liberty corner at a time, derates early paths by 0.95 and late paths by 1.05, and reports the worst slack. The flow in the CI run at commit b8b74e8 gave the figures below, with 19 cells from synthesis and 37 after routing, the difference being port buffers, clock tree cells and hold delay cells.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
