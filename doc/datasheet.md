@@ -313,7 +313,7 @@ are from the sense bench in the CI run at commit b8b74e8.
 |---|---|---|
 | Output stage, drawn (final inverters, stacks, sense gates) | 66,066 | its layout, `signoff run signoff/sultrio_core.toml` in the CI run above |
 | Sequencer, placed and routed | 4,900 | the flow's die (70 x 70 um, 37 cells, 11% of its core area filled), `make flow` in the CI run above |
-| Ring, bias, phase buffers, drivers and input buffer, not drawn | 34,301 | estimate, `python3 -m sultrio.area` |
+| Ring, bias, phase buffers, drivers and input buffer, not drawn | 34,301 | estimate, `python3 -m sultrio.area --drawn-area-um2 66066 --logic-area-um2 4900` |
 | L-match shunt MIM (four 21 x 21 um units) and the ring's MIM loads | 3,292 | estimate, same command |
 | Macro | about 108,600 | sum |
 
