@@ -350,7 +350,7 @@ outside CI (design note "Mode changes").
 ## Known limits
 
 - The spurs under mismatch miss the specification: the fi spur reaches
-  -29.83 dBc and the 2fi spur S-29.83 dBc in the worst of eight fixed-seed
+  -29.83 dBc and the 2fi spur -21.00 dBc in the worst of eight fixed-seed
   mismatch samples at tt, against -30 dBc (design note "Spurs under mismatch").
   With no mismatch both stay below -30 dBc at every corner.
 - With EN low the output stage draws 1.4 uA, but the macro draws about 1.1 mA
@@ -365,7 +365,8 @@ outside CI (design note "Mode changes").
   for (design note "Driver edge at ss_cold"). The row driver_edge is judged at
   tt only, so CI does not see it. The output power and efficiency rows are met
   at ss_cold.
-- The drain carries about 5.3 pF (model fit at tt) against the 4 pF budgeted,
+- The drain carries about 5.3 pF (cdrn_pf of the model bench at tt, CI run at
+  b8b74e8) against the 4 pF budgeted,
   which costs efficiency at 915 MHz.
 - Only the output stage and the sequencer are drawn, so the macro's area is an
   estimate.
