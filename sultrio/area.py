@@ -12,21 +12,13 @@ import re
 import sys
 from pathlib import Path
 
+from .netlist import logical_lines
+
 GATE_PITCH_ADD = 0.5
 WIDTH_ADD = 0.6
 MIM_EDGE = 1.0
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-
-
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [line.split("$")[0].strip() for line in lines]
 
 
 def _value(words, name, where):
@@ -42,8 +34,8 @@ def _value(words, name, where):
 def parse(text):
     """Subcircuits as {name: {"mos": um2, "mim": um2, "children": [name, ...]}}."""
     cells, current = {}, None
-    for number, line in enumerate(_logical_lines(text), start=1):
-        words = line.split()
+    for number, line in logical_lines(text):
+        words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()

@@ -9,20 +9,10 @@ import argparse
 import sys
 from pathlib import Path
 
+from .netlist import logical_lines
+
 SUMMED = ("w", "ad", "as", "pd", "ps")
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-
-
-def _join_continuations(lines):
-    joined = []
-    for number, line in enumerate(lines, start=1):
-        if line.startswith("+"):
-            if not joined:
-                raise ValueError(f"line {number}: continuation with nothing to continue")
-            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line[1:].strip())
-        else:
-            joined.append((number, line.rstrip("\n")))
-    return joined
 
 
 def _parameters(number, words):
@@ -44,7 +34,7 @@ def _format(value):
 
 def fold(text):
     """Return the folded netlist for the text of a flat extracted netlist."""
-    lines = _join_continuations(text.splitlines())
+    lines = logical_lines(text)
     out = []
     groups = {}
     order = []

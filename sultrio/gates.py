@@ -6,22 +6,17 @@ import re
 import sys
 from pathlib import Path
 
+from .netlist import logical_lines
+
 # cell pins that are supplies, and the subcircuit port each goes to
 SUPPLIES = {"VPWR": "vccd", "VPB": "vccd", "VGND": "vss", "VNB": "vss"}
 
 
 def read_subckts(text):
     """Map each .subckt name in a SPICE library to (ports, text of the whole definition)."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
     subckts = {}
     current = None
-    for line in lines:
+    for _, line in logical_lines(text):
         words = line.split()
         if not words:
             continue

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import logical_lines
 from .waveform import check_signal, check_time, check_window, window
 
 # Each stack: its rail, the gate of its rail-side device, the gate of its drain-side
@@ -30,7 +31,7 @@ def stack_device(cell_text, middle):
     rail, and both must be written alike. Returns (model, parameters).
     """
     found = {}
-    for line in cell_text.splitlines():
+    for _, line in logical_lines(cell_text):
         fields = line.split("$")[0].split()
         if len(fields) < 6 or not fields[0].upper().startswith("X"):
             continue
