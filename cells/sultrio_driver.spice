@@ -25,7 +25,7 @@ XM18 stage2 stage1 vddd vddd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as
 XM19 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48  $ fan-out 3
 XM20 stage3 stage2 vddd vddd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54  $ 2.4x n, for the wide p that follows
 XM21 out stage3 vss vss sky130_fd_pr__nfet_01v8 w=145 l=0.15 nf=29 ad=21.75 as=21.75 pd=158.7 ps=158.7  $ fan-out 3 into the final inverter
-XM22 out stage3 vddd vddd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46  $ 2.5x n, rising edge about 100 ps into the core at the slow corners
+XM22 out stage3 vddd vddd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78  $ 2.8x n, rising edge under 100 ps into the core at every corner (95 ps at ss_cold)
 
 Cw1 out vss 50f  $ wire load estimate, route to the core
 .ends
