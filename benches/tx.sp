@@ -4,14 +4,19 @@
 .include cells/sultrio_tx.spice
 .include benches/tx_fixture.spice
 
-.param fin=305e6 tedge=100p
+* REFCLK's duty cycle is its high time at VDD/2 over the period
+.param fin=305e6 tedge=100p duty=0.5
 
-rten ring_en vccd 100
-vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+* ring_en rises after the operating point, as the sequencer gives it at EN
+ven en 0 pwl(0 0 1n 0 1.2n {vdd})
+rten en ring_en 100
+vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty/fin-tedge} {1/fin})
 vvc vc 0 {vctrl}
 
+* The largest step is 20 ps: against 10 ps it moved pout by 0.01 dB and the spurs by 0.5 dB
+* at most (design note "Time step of the whole-chain benches").
 .save v(load) i(vpa) i(vdd) i(vda) v(xtx.a) v(xtx.b) v(xtx.c)
-.tran 10p 200n
+.tran 20p 240n
 
 .control
 run

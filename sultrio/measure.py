@@ -407,3 +407,61 @@ def worst_abs(values):
         if worst is None or abs(value) > abs(worst[1]):
             worst = (key, value)
     return worst
+
+
+# Loop settling
+
+def cycle_means(t, v, f, t0, t1):
+    """Mean of v over each whole period of 1/f from t0 on, up to t1.
+
+    Returns (centres, means). v is taken as piecewise linear, so the means are
+    exact trapezoid integrals, and a ripple at f or its harmonics drops out.
+    """
+    t = check_time(t)
+    v = check_signal("v", v, t)
+    f = _positive("f", f)
+    t0, t1 = check_window(t, t0, t1)
+    count = int(math.floor((t1 - t0) * f * (1 + 1e-12)))
+    if count < 1:
+        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s holds no whole period of {1 / f:.6g} s")
+    centres = np.empty(count)
+    means = np.empty(count)
+    for k in range(count):
+        start = t0 + k / f
+        tw, vw = window(t, v, start, start + 1 / f)
+        means[k] = np.sum(np.diff(tw) * (vw[:-1] + vw[1:])) / 2 * f
+        centres[k] = start + 0.5 / f
+    return centres, means
+
+
+def settling(t, v, t_release, f, t0_final, t1_final, band, step_floor):
+    """Step response of a loop released at t_release, from its cycle means at f.
+
+    The final value is the mean over [t0_final, t1_final], and the step runs
+    to it from the mean over the cycle before t_release, while the loop still held. Returns final, step, overshoot_pct (the largest
+    cycle mean beyond the final value in the step's direction, over the step
+    but at least step_floor, because a step of a few mV has no meaningful
+    ratio) and settle_s (from t_release to the end of the last cycle whose mean
+    lies more than band from the final value; 0 if none does).
+    """
+    t = check_time(t)
+    v = check_signal("v", v, t)
+    band = _positive("band", band)
+    step_floor = _positive("step_floor", step_floor)
+    t_release = _finite("t_release", t_release)
+    if not t_release < t0_final:
+        raise ValueError(f"release at {t_release:.6g} s is not before the final window "
+                         f"from {t0_final:.6g} s")
+    _, final_means = cycle_means(t, v, f, t0_final, t1_final)
+    final = float(np.mean(final_means))
+    _, held = cycle_means(t, v, f, t_release - 1 / f, t_release)
+    step = final - float(held[0])
+
+    centres, means = cycle_means(t, v, f, t_release, t1_final)
+    direction = 1.0 if step >= 0 else -1.0
+    beyond = float(np.max(direction * (means - final)))
+    overshoot = 100 * max(beyond, 0.0) / max(abs(step), step_floor)
+
+    outside = np.flatnonzero(np.abs(means - final) > band)
+    settle = 0.0 if outside.size == 0 else float(centres[outside[-1]] + 0.5 / f - t_release)
+    return {"final": final, "step": step, "overshoot_pct": overshoot, "settle_s": settle}
