@@ -18,7 +18,7 @@ vclk clk 0 pulse(0 {vdd} {tinj} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 vvc vc 0 {vctrl}
 
 .save v(load)
-.tran 10p 200n
+.tran 20p 200n
 
 .control
 run
