@@ -2,7 +2,7 @@
 .include benches/vctrl.spice
 .include cells/sultrio_ring.spice
 
-.param fin=305e6 tedge=100p locked=0
+.param fin=305e6 tedge=100p duty=0.5 locked=0
 .param rlink={locked ? 1 : 1g}
 .param rfree={locked ? 1g : 1}
 
@@ -14,7 +14,7 @@ vvc vc 0 {vctrl}
 rvc vc vctrl 1k
 
 * clock through the input buffer while locked
-vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+vclk clk 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty/fin-tedge} {1/fin})
 rclk clk refclk 50
 xinbuf refclk inj_buffer inj_b_buffer vdda 0 sultrio_inbuf
 rlp inj_buffer inj {rlink}

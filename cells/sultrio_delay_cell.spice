@@ -26,11 +26,14 @@ XM7 outn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.8 as=8.7 pd
 XM11 outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 XM12 outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
 
-* injection or dummy pair, tail a quarter of the main one
-* Long, so a threshold error splits a dummy's current evenly enough.
+* injection or dummy pair, tail 3/8 of the main one
+* Long, so a threshold error splits a dummy's current evenly enough: 2 um2 gives 2.4 mV
+* (3.4 mV um slope), 1.6 uA between the two sides at 0.46 mS, 0.3% of the main tail at tt.
 XM8 outn injp itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM9 outp injn itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XM10 itail vbn tail_source vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* The lock range follows this current over the main tail's. A quarter left ss_cold unlocked 6%
+* above 305 MHz, and 5/16 held ss_hot to 6%. 120 um2 gives 0.31 mV.
+XM10 itail vbn tail_source vss sky130_fd_pr__nfet_01v8 w=60 l=2 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 
 * delay capacitance
 * Linear and free of threshold mismatch; with the loads it sets 305 MHz at tt.

@@ -213,3 +213,138 @@ tt, ss_hot, ss_cold and ff_cold for those sizes
 closed loop settled in every startup run (vbn and vbp within 1% of their final
 values), which the startup bench checks at every corner. The fix stays for the
 present sizes, whose phase does not pass 180 degrees below the crossover.
+
+## Stronger injection pair on the longer loads
+
+This cut takes the longer loads above (40/0.25 and 80/0.25 um, with their
+replica copies) and widens the injection tail, so that the ring locks 8% either
+side of 305 MHz again. Injection locking's range grows with the injected
+current over the tail current, and the ring's larger swing had taken that
+ratio down. The replica is halved to pay for the extra current. Every stage's
+loads still carry the same current, because the dummy tails of stages 2 and 3
+grow with the injection tail and the replica keeps a half-dummy copy.
+
+| Device | Size | Why |
+|---|---|---|
+| injection and dummy tails | 60/2 um, 4 fingers | 3/8 of the main tail; 120 um2 gives 0.31 mV |
+| injection and dummy pairs | 4/0.5 um, 2 fingers, unchanged | 6/0.5 and 12/1 um gave the ring more skew for the same lock range |
+| replica pair, tail, half dummy and its tail | 20/0.15, 80/2, 2/0.5 and 15/2 um | half of a stage's low side, same finger widths |
+| replica loads and cross-coupled device | 20/0.25 and 40/0.25 um, 2 fingers | half of a stage; 5 um2 gives 2.6 mV each, 1.9 mV on vbp |
+| replica switch | 48/0.15 um, 4 fingers | about the drop of the ring's switch at the replica's and amplifier's current |
+
+The input buffer is unchanged, because the injection pair's gates are.
+
+### Figures
+
+`python3 benches/centring.py --jobs 2` gives vctrl 0.8026, 0.7868, 0.8774 and
+0.8059 V at tt, ss_hot, ss_cold and ff_cold, where the ring reaches 722.6,
+619.0, 465.8 and 860.7 MHz at 1.0 V. For the crossings we ran only
+`python3 benches/centring.py --config benches/crossings.toml --corners
+slow_hot_high fast_hot_low`, which gives 0.8045 and 0.7614 V. The
+slow_cold_low and fast_cold_low values in benches/vctrl_crossings.spice are
+still those of attempt 2.
+
+Each row below is `signoff sim signoff/sultrio.toml BENCH --corner C --samples 0 -j 2`
+on the schematic (benches/crossings.toml for slow_hot_high, and lock with
+`--at fin=300e6,310e6 --at inj_phase=0,120,240`).
+
+| Row | tt | ss_hot | ss_cold | ff_cold | slow_hot_high |
+|---|---|---|---|---|---|
+| lock_range, low / high side (%) | 10 / 10 | 10 / 8 | 10 / 10 | 10 / 10 | 10 / 8 |
+| bias_pm (deg), crossover (MHz) | 70.8, 109 | 67.8, 102 | 69.6, 121 | 76.9, 86 | not run |
+| startup, start_ns | 0 | 0 | 271.45 | 0 | not run |
+| lock, worst of six points (deg) | not run | not run | 1.268 | 8.0e-4 | not run |
+| pdc_vdda_mw, phases bench | 5.342 | 4.071 | 5.977 | 6.211 | |
+| same for attempt 3 | 5.583 | 4.260 | 6.101 | 6.466 | |
+
+Note that 10% is the largest offset the lock_range bench tries. At ss_hot and
+slow_hot_high the ring locks 8% above 305 MHz with 0.08 and 0.02 degrees of
+drift over the last 30 ns, and drifts 17 and 12 degrees at 10%.
+
+The ss_cold start-up time and lock error are much the same with attempt 3's
+ring (297.03 ns, and 1.264 degrees at 310 MHz and 0 degrees). In the
+start-up run, rerun with its nodes written out, the ring's period is settled
+by 988 ns, while vbn falls from 0.910 V at the end of the ramp to 0.884 V at
+1300 ns through the always-on transmission gate, whose devices both sit near
+threshold at ss_cold. The bench reads that drift as the start-up time.
+
+### Matching at tt
+
+`signoff sim signoff/sultrio.toml phases --corner tt --samples 8 -j 2`, one
+sigma over seeds 1 to 8 with the nominal run in brackets:
+
+| Figure | Attempt 3 | This cut |
+|---|---|---|
+| free-running error (%) | 0.17 | 0.17 (-0.06) |
+| ring skew B (ps) | 6.44 (-18.0) | 6.97 (-22.2) |
+| ring skew C (ps) | 7.51 (-8.2) | 7.90 (-7.3) |
+| ring duty A (ps) | 6.83 (12.2) | 6.79 (18.5) |
+| ring duty B (ps) | 11.98 (14.3) | 13.10 (22.1) |
+| ring duty C (ps) | 10.85 (-13.5) | 11.63 (-20.6) |
+
+The free-running spread holds its budget, but the ring's own skew and duty
+are up to 9% worse than attempt 3, and their systematic parts grew by up
+to 8 ps. At ss_cold the nominal ring skews of B and C are -56.1 and -67.0 ps
+against -42.6 and -55.5 ps with attempt 3's pair. The cost follows the
+injected current, as the sweep below shows (same seeds and command, every
+variant recentred at tt, full-scale replica unless noted). The lock ranges of
+the variants came from a shorter development deck (input buffer, ring and
+phase buffers, with the lock_range bench's offsets and test).
+
+| Injection tail, pair | pdc_vdda_mw | Free-running | Skew B / C (ps) | Duty A / B / C (ps) |
+|---|---|---|---|---|
+| 1/4, 4/0.5 um (attempt 3) | 5.59 | 0.17% | 6.44 / 7.51 | 6.83 / 11.98 / 10.85 |
+| 5/16, 4/0.5 um, half replica | 5.17 | 0.19% | 6.74 / 7.76 | 6.86 / 12.63 / 11.29 |
+| 3/8, 4/0.5 um | 5.96 | 0.15% | 6.86 / 7.79 | 6.71 / 12.85 / 11.47 |
+| 3/8, 4/0.5 um, half replica (taken) | 5.35 | 0.17% | 6.97 / 7.90 | 6.79 / 13.10 / 11.63 |
+| 3/8, 6/0.5 um | 5.85 | 0.15% | 7.30 / 7.63 | 6.92 / 13.35 / 11.50 |
+| 3/8, 12/1 um | 5.82 | 0.16% | 8.03 / 8.10 | 7.68 / 14.92 / 11.93 |
+
+5/16 reached only 6% above 305 MHz at ss_hot, so 3/8 is the smallest tail
+that gives 8% at every corner.
+
+### The clock's share of duty error
+
+benches/phases.sp takes the clock's duty as a parameter. With no mismatch and
+200 ps edges (`--at duty=0.45,0.5,0.55 --at tedge=200p`), the ring's duty
+errors at its differential crossings are, in ps:
+
+| Corner | 45% (A / B / C) | 50% | 55% |
+|---|---|---|---|
+| tt | -26.0 / -30.7 / 28.4 | 20.5 / 24.6 / -22.9 | 65.4 / 78.7 / -72.9 |
+| ff_cold | -24.1 / -34.8 / 28.5 | 17.5 / 25.6 / -21.0 | 57.5 / 84.7 / -68.8 |
+| fast_hot_low | -26.9 / -34.8 / 32.0 | 19.7 / 24.5 / -22.8 | 64.9 / 81.5 / -75.3 |
+| tt, attempt 3 | -17.9 / -20.8 / 19.4 | 13.6 / 16.0 / -15.1 | 44.1 / 52.0 / -48.7 |
+
+The clock moves each phase's duty by 40 to 60 ps for 5% of its own duty, about
+1.5 times what attempt 3 passes, which is the ratio of the injection tails. At
+the core's inputs the largest error is 99.3 ps (B at ff_cold, 55%). The duty
+loops' range must cover that with the mismatch term on top.
+
+### Power
+
+The extra injection current costs 0.37 mW at tt on its own. The half-scale
+replica saves 0.61 mW, and the ring, bias and input buffer now take 5.34 mW
+at tt and 4.07 mW at ss_hot, against 5.58 and 4.26 mW for attempt 3.
+
+Smaller delay capacitors were tried and not taken. The MIM carries about 38%
+of each output's capacitance (the ring runs at 489.6 MHz instead of 305 MHz at
+the same vctrl with 1 x 1 um MIMs), and it is the part that has no threshold
+in it. With 4 x 4 um MIMs, recentred at tt with the 3/8 tail, a 6/0.5 um pair and
+a full-scale replica, the ring took 4.03 mW, but its free-running spread rose to 0.20% and
+its skew and duty sigmas to 9.4 / 8.5 and 7.8 / 16.7 / 13.4 ps. With the loads
+and cross-coupled pairs also made 34/0.3 and 68/0.3 um, for the same swing at
+the lower current, it took 3.85 mW, and the spread rose to 0.26% (over budget)
+and skew B to 11.4 ps. The mean skew of B over the seeds grew from -31 ps to
+-41 and -52 ps.
+
+Halving the amplifier's tail as well (20/0.15 um) saved another 0.09 mW but
+raised the free-running spread to 0.20%, and 12/1 um mirror devices did not
+bring it back (0.21%), so the amplifier keeps its tail.
+
+### What did not work
+
+An injection tail as large as the main one (160/2 um, pair 16/0.5 um) left the
+ring without a clean oscillation at ss_cold. Its swing stayed near 0.18 V a
+side and the centring search found no 305 MHz between 0.76 and 0.84 V. We did
+not look into it further.
