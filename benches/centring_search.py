@@ -49,9 +49,11 @@ vinj inj vss {{vdd}}
 vinj_b inj_b vss pwl(0 0 {KICK:g} 0 {KICK + 0.1e-9:g} {{vdd}})
 
 xring inj inj_b vctrl en ap an bp bn cp cn vbn vdd vss sultrio_ring
-xbuffer_a ap an vbn a vdd vss sultrio_phase_buffer
-xbuffer_b bp bn vbn b vdd vss sultrio_phase_buffer
-xbuffer_c cp cn vbn c vdd vss sultrio_phase_buffer
+* the buffers' trim held at its zero, mid, as at power-up
+xref ref mid vdd vss sultrio_duty_ref
+xbuffer_a ap an vbn mid mid a vdd vss sultrio_phase_buffer
+xbuffer_b bp bn vbn mid mid b vdd vss sultrio_phase_buffer
+xbuffer_c cp cn vbn mid mid c vdd vss sultrio_phase_buffer
 {loads}
 
 .tran 10p {TSTOP:g} {SETTLE:g}

@@ -27,9 +27,9 @@ rvbn vbn_s vbn 1k
 * Two loops share the phase and the reference. Their difference is free of the reference's error,
 * which is common to the three loops of the transmitter.
 vph1 phase ph1 0
-xl1 ph1 valid ref vbn trim1 vddl 0 sultrio_duty_loop
-xl2 phase valid ref vbn trim2 vddl 0 sultrio_duty_loop
-xref ref vddr 0 sultrio_duty_ref
+xl1 ph1 valid ref mid vbn trim1 vddl 0 sultrio_duty_loop
+xl2 phase valid ref mid vbn trim2 vddl 0 sultrio_duty_loop
+xref ref mid vddr 0 sultrio_duty_ref
 
 * the phase buffer's trim input and its wire (estimate)
 ct1 trim1 0 20f

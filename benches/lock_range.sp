@@ -17,9 +17,11 @@ rclk clk refclk 50
 
 xinbuf refclk inj inj_b vdda 0 sultrio_inbuf
 xring inj inj_b vctrl ring_en ap an bp bn cp cn vbn vdda 0 sultrio_ring
-xpba ap an vbn pha vddd 0 sultrio_phase_buffer
-xpbb bp bn vbn phb vddd 0 sultrio_phase_buffer
-xpbc cp cn vbn phc vddd 0 sultrio_phase_buffer
+* the buffers' trim held at its zero, mid, as at power-up
+xref ref mid vddd 0 sultrio_duty_ref
+xpba ap an vbn mid mid pha vddd 0 sultrio_phase_buffer
+xpbb bp bn vbn mid mid phb vddd 0 sultrio_phase_buffer
+xpbc cp cn vbn mid mid phc vddd 0 sultrio_phase_buffer
 xdrva pha 0 0 a vddd 0 sultrio_driver
 xdrvb phb 0 0 b vddd 0 sultrio_driver
 xdrvc phc 0 0 c vddd 0 sultrio_driver

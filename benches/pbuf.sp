@@ -23,7 +23,9 @@ cwp inp 0 5f
 cwn inn 0 5f
 bdiff diff 0 v=v(inp)-v(inn)
 
-xdut inp inn vbn out vddd 0 sultrio_phase_buffer
+* the trim held at its zero, as at power-up
+xref ref trim_zero vddd 0 sultrio_duty_ref
+xdut inp inn vbn trim_zero trim_zero out vddd 0 sultrio_phase_buffer
 
 * one NAND2 input of the force mux and its wire
 xloadn 0 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

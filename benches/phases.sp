@@ -2,7 +2,7 @@
 .include benches/vctrl.spice
 .include cells/sultrio_ring.spice
 
-.param fin=305e6 tedge=100p duty=0.5 locked=0
+.param fin=305e6 tedge=100p duty=0.5 locked=0 dtrim=0
 .param rlink={locked ? 1 : 1g}
 .param rfree={locked ? 1g : 1}
 
@@ -28,9 +28,12 @@ rfp free_p inj {rfree}
 rfn free_n inj_b {rfree}
 
 xring inj inj_b vctrl ring_en ap an bp bn cp cn vbn vdda 0 sultrio_ring
-xpba ap an vbn pha vddd 0 sultrio_phase_buffer
-xpbb bp bn vbn phb vddd 0 sultrio_phase_buffer
-xpbc cp cn vbn phc vddd 0 sultrio_phase_buffer
+* the buffers' trim at its zero, mid, plus dtrim (make phases sweeps it for the trim's gain)
+xref ref mid vddd 0 sultrio_duty_ref
+vtrim trim mid {dtrim}
+xpba ap an vbn trim mid pha vddd 0 sultrio_phase_buffer
+xpbb bp bn vbn trim mid phb vddd 0 sultrio_phase_buffer
+xpbc cp cn vbn trim mid phc vddd 0 sultrio_phase_buffer
 xdrva pha 0 0 a vddd 0 sultrio_driver
 xdrvb phb 0 0 b vddd 0 sultrio_driver
 xdrvc phc 0 0 c vddd 0 sultrio_driver

@@ -9,9 +9,11 @@ vctrl vctrl_source vss {vctrl}
 rctrl vctrl_source vctrl 1k
 
 xring vdd vss vctrl vdd ap an bp bn cp cn vbn vdd vss sultrio_ring
-xbuffer_a ap an vbn a vdd vss sultrio_phase_buffer
-xbuffer_b bp bn vbn b vdd vss sultrio_phase_buffer
-xbuffer_c cp cn vbn c vdd vss sultrio_phase_buffer
+* the buffers' trim held at its zero, mid, as at power-up
+xref ref mid vdd vss sultrio_duty_ref
+xbuffer_a ap an vbn mid mid a vdd vss sultrio_phase_buffer
+xbuffer_b bp bn vbn mid mid b vdd vss sultrio_phase_buffer
+xbuffer_c cp cn vbn mid mid c vdd vss sultrio_phase_buffer
 
 * driver inputs (one NAND2 input each) and wire estimate
 XNa vss a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -2,6 +2,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from sultrio import measure
@@ -10,6 +12,17 @@ from sultrio.waveform import read_wrdata
 F_IN = 305e6
 R_LOAD = 50.0
 CYCLES = 24
+
+# Duty loops. A loop's high time is read from each input cycle's mean of its phase at the core's
+# input (mean / vdd * T). Overshoot is against the step from the held cycle before release to the
+# final value, over at least STEP_FLOOR_PS; settling is to within BAND_PS of the final value.
+BAND_PS = 2.0
+STEP_FLOOR_PS = 10.0
+# The integrator's rails: the trim levels where its output's slope falls to half, lowest over the
+# four corners in the duty loop's open-loop bench (design note "Duty loops"): 0.104 V above ground
+# and 0.52 V below the supply.
+RAIL_LOW_V = 0.104
+RAIL_HIGH_FROM_VDD_V = 0.52
 
 
 def main():
@@ -41,6 +54,34 @@ def main():
                                   vdd / 2, F_IN, t0, t1)
     for name in ("skew_b_ps", "skew_c_ps", "duty_a_ps", "duty_b_ps", "duty_c_ps"):
         print(f"{name} = {timing[name]:.2f}")
+
+    # each loop's release, step response, state and headroom
+    valid = w["v(xtx.valid)"]
+    rises = measure.crossings(t, valid, vdd / 2, "rise")
+    if len(rises) != 1:
+        raise ValueError(f"phases valid rose {len(rises)} times, once is expected")
+    release = float(rises[0])
+    print(f"loop_release_ns = {release * 1e9:.2f}")
+    mid = float(np.mean(measure.cycle_means(t, w["v(xtx.mid)"], F_IN, t0, t1)[1]))
+    period_ps = 1e12 / F_IN
+    to_ps = period_ps / vdd
+    worst_overshoot, worst_settle, worst_headroom = 0.0, 0.0, None
+    for phase in "abc":
+        r = measure.settling(t, w[f"v(xtx.{phase})"], release, F_IN, t0, t1,
+                             BAND_PS / to_ps, STEP_FLOOR_PS / to_ps)
+        trim = float(np.mean(measure.cycle_means(t, w[f"v(xtx.trim_{phase})"], F_IN, t0, t1)[1]))
+        headroom = min(trim - RAIL_LOW_V, vdd - RAIL_HIGH_FROM_VDD_V - trim)
+        print(f"loop_{phase}_step_ps = {r['step'] * to_ps:.2f}")
+        print(f"loop_{phase}_overshoot_pct = {r['overshoot_pct']:.1f}")
+        print(f"loop_{phase}_settle_ns = {r['settle_s'] * 1e9:.1f}")
+        print(f"loop_{phase}_trim_mv = {(trim - mid) * 1e3:.1f}")
+        print(f"loop_{phase}_headroom_mv = {headroom * 1e3:.1f}")
+        worst_overshoot = max(worst_overshoot, r["overshoot_pct"])
+        worst_settle = max(worst_settle, r["settle_s"])
+        worst_headroom = headroom if worst_headroom is None else min(worst_headroom, headroom)
+    print(f"loop_overshoot_pct = {worst_overshoot:.1f}")
+    print(f"loop_settle_ns = {worst_settle * 1e9:.1f}")
+    print(f"loop_headroom_mv = {worst_headroom * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * sultrio_duty_loop
-.subckt sultrio_duty_loop phase valid ref vbn trim vddd vss
+.subckt sultrio_duty_loop phase valid ref mid vbn trim vddd vss
 
 * hold control
 XI1 valid_b valid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static select, slow edge is fine
@@ -49,13 +49,13 @@ XZ y vddd z vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 
 XCM z trim sky130_fd_pr__cap_mim_m3_1 w=18 l=18  $ 0.7 pF, trim moves 0.085 V/us per mV at tt
 
 * bleed
-* A transconductor pulls trim to ref through y. Its tail is tens of pA from two subthreshold
-* mirrors, so it sets the operating point and barely moves a held trim.
+* A transconductor pulls trim to mid, the buffers' zero, through y. Its tail is tens of pA from two
+* subthreshold mirrors, so it sets the operating point and barely moves a held trim.
 XK1 k1 pbias vddd vddd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1/120 of XB2's current
 XK2 k1 k1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ subthreshold diode
 XK3 kt k1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 1/1200 of XK2
 XQ1 q1 trim kt vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XQ2 y ref kt vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ2 y mid kt vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP1 q1 q1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 y q1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

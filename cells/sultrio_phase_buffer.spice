@@ -1,15 +1,33 @@
 * sultrio_phase_buffer
-.subckt sultrio_phase_buffer inp inn vbn out vddd vss
+.subckt sultrio_phase_buffer inp inn vbn trim mid out vddd vss
 * Currents below are for 4 uA/um on vbn at L 1. The ring gives 3.25 uA/um at tt and 1.76 uA/um
 * at ff_cold, so every branch here runs about 20% and 55% lower there.
 
 * level shift
 * The ring's outputs sit at the top of the supply. An NMOS pair there leaves no room for PMOS loads
 * at ss_cold, so followers move both sides down by one Vgs and a PMOS pair compares them.
-XF1 vddd inp inp_shift vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ sigma Vt 1.7 mV, adds to the pair offset
-XF2 vddd inn inn_shift vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ as XF1
-XS1 inp_shift vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16  $ 40 uA, sigma Vt 1.1 mV, sets the falling slew of inp_shift
-XS2 inn_shift vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16  $ as XS1
+XF1 vddd inp inp_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ sigma Vt 1.7 mV, adds to the pair offset
+XF2 vddd inn inn_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ as XF1
+XS1 inp_src vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16  $ 40 uA, sigma Vt 1.1 mV, biases the follower
+XS2 inn_src vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16  $ as XS1
+
+* duty trim
+* A pair on trim and mid steers its tail between the two sides, and PMOS sources return half the
+* tail to each, so only the difference flows, through each follower and the transmission gate
+* after it. trim - mid so moves the two sides apart: an offset at the buffer's input, where the
+* ring's edges are slow, which moves both edges of out by the same amount, opposite ways.
+* trim above mid lowers inp_shift, so out rises later and falls earlier.
+XG1N inp_src vddd inp_shift vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ with XG1P about 2 kohm
+XG1P inp_src vss inp_shift vddd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds the resistance where XG1N's gate drive falls
+XG2N inn_src vddd inn_shift vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XG1N
+XG2P inn_src vss inn_shift vddd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as XG1P
+XH1 inp_shift vbp vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half of XT3's current
+XH2 inn_shift vbp vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as XH1
+XA1 inp_shift trim trim_sp vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion at mid 0.81 V (ss_cold)
+XA2 inn_shift mid trim_sn vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as XA1
+XE1 trim_sp vddd trim_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ degeneration, sets the linear range
+XE2 trim_sn vddd trim_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XE1
+XT3 trim_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ trim tail
 
 * tail bias
 XB1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16  $ 32 uA, sigma Vt 1.2 mV, moves both tails

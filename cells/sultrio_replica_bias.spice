@@ -10,23 +10,20 @@ XM2 vbn vss vctrl vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * One switch returns the ring's tails, so en low stops the ring. The replica and amplifier
 * stay on, so vbp is settled when en rises, and their own always-on switch has about the same drop.
 XM3 tail_source en vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
-XM19 replica_source vdda vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XM19 replica_source vdda vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
-* replica half-circuit, half of one stage's low side
-* Half the fingers of a stage's devices at the same finger width, which saves 0.6 mW at tt.
-* Its loads' 2.6 mV errors (5 um2 each, 5.9 mV um slope) average to 1.9 mV on vbp, against
-* 1.3 mV at full scale. That is common to the three stages and moves the free-running
-* frequency only, by 0.15 to 0.17% one sigma at tt over seeds 1 to 8.
-XM4 replica vdda replica_tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 160 um2 gives 0.27 mV against each ring tail
-XM5 replica_tail vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* replica half-circuit, a copy of one stage's low side
+* Same devices as a stage, so its loads match the ring's by construction. vbp takes the mean
+* of their 3.1 mV errors (2.2 mV); a replica scaled N times would divide that by sqrt(N).
+XM4 replica vdda replica_tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XM5 replica_tail vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 * half of a dummy pair
-XM6 replica vdda replica_itail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM7 replica_itail vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XM6 replica vdda replica_itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XM7 replica_itail vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * loads, and the cross-coupled device that is off on the low side
-XM8 replica replica vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XM9 replica vbp_sense vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XM10 replica vdda vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XM8 replica replica vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XM9 replica vbp_sense vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XM10 replica vdda vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * amplifier bias
 XM11 amp_bias vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -42,6 +39,6 @@ XM15 vbp vbp_sense amp_tail vdda sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=36 ad=5
 XM16 amp_mirror amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM17 vbp amp_mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* compensation, 68 to 77 degrees of margin over the corners
+* compensation, 71 to 83 degrees of margin over the corners
 XC1 vbp vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends
