@@ -2,10 +2,10 @@
 """Centring search at one corner, run by signoff as the command of bench centring.
 
 The ring, its replica bias and the three phase buffers with their driver-input loads run
-free, with the injection pair carrying its tail current but no signal (both gates at vdda, as
-the dummy pairs are), which is how a running clock looks to the ring on average. An
-unbalanced injection pair during the first 40 ns, while the bias starts, only kicks the ring
-into oscillation. Prints vctrl, the frequency it gives and its error.
+free, with the injection pair on stage 1's own inputs, as the second pairs of the other stages
+are, which is how a locked clock looks to that stage. A balanced ring can sit at its DC point,
+so a 1 ns current pulse into ap at 40 ns, after the bias has started, kicks it into oscillation.
+Prints vctrl, the frequency it gives and its error.
 """
 
 import os
@@ -45,10 +45,9 @@ vvss vss 0 0
 vvdd vdd vss {{vdd}}
 vctrl vctrl vss {vctrl:.5f}
 ven en vss pwl(0 0 1n 0 1.1n {{vdd}})
-vinj inj vss {{vdd}}
-vinj_b inj_b vss pwl(0 0 {KICK:g} 0 {KICK + 0.1e-9:g} {{vdd}})
+ikick vss ap pwl(0 0 {KICK:g} 0 {KICK + 0.1e-9:g} 50u {KICK + 1e-9:g} 50u {KICK + 1.1e-9:g} 0)
 
-xring inj inj_b vctrl en ap an bp bn cp cn vbn vdd vss sultrio_ring
+xring bn bp vctrl en ap an bp bn cp cn vbn vdd vss sultrio_ring
 * the buffers' trim held at its zero, mid, as at power-up
 xref ref mid vdd vss sultrio_duty_ref
 xbuffer_a ap an vbn mid mid a vdd vss sultrio_phase_buffer

@@ -20,12 +20,12 @@ xinbuf refclk inj_buffer inj_b_buffer vdda 0 sultrio_inbuf
 rlp inj_buffer inj {rlink}
 rln inj_b_buffer inj_b {rlink}
 
-* Free-running, both injection gates sit at vdda as on the dummy pairs. inj_b starts
-* low for 40 ns because a balanced ring can sit at its DC point for ever.
-vfp free_p 0 {vdd}
-vfn free_n 0 pwl(0 0 40n 0 40.1n {vdd})
-rfp free_p inj {rfree}
-rfn free_n inj_b {rfree}
+* Free-running, the injection pair switches on stage 1's own inputs as the other stages'
+* second pairs do. A balanced ring can sit at its DC point for ever, so a current pulse
+* into ap at 40 ns kicks it.
+rfp bn inj {rfree}
+rfn bp inj_b {rfree}
+ikick 0 ap pwl(0 0 40n 0 40.1n {locked ? 0 : 50u} 41n {locked ? 0 : 50u} 41.1n 0)
 
 xring inj inj_b vctrl ring_en ap an bp bn cp cn vbn vdda 0 sultrio_ring
 * the buffers' trim at its zero, mid, plus dtrim (make phases sweeps it for the trim's gain)
