@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range duty_loop valid
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views model model-bench evm python
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases spurs-duty crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views model model-bench evm python
 
 all: test
 
@@ -35,6 +35,11 @@ $(BENCHES): $(VIEWS)
 # each part's skew and duty and the free-running frequency over the eight mismatch seeds at tt
 phases: $(VIEWS)
 	$(SIGNOFF) sim $(CONFIG) phases --corner tt --samples 8
+
+# the spur rows' eight mismatch samples with REFCLK at 55% duty and 200 ps edges, outside CI
+spurs-duty: $(VIEWS)
+	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 8 --at duty=0.55 --at tedge=200p \
+	    --out build/spurs-duty
 
 # one point of the lock sweep (FIN=310e6 PHASE=120 for another)
 FIN ?= 300e6

@@ -13,11 +13,14 @@ F_IN = 305e6
 R_LOAD = 50.0
 CYCLES = 24
 
-# Duty loops. A loop's high time is read from each input cycle's mean of its phase at the core's
-# input (mean / vdd * T). Overshoot is against the step from the held cycle before release to the
-# final value, over at least STEP_FLOOR_PS; settling is to within BAND_PS of the final value.
-BAND_PS = 2.0
-STEP_FLOOR_PS = 10.0
+# Duty loops. Each loop's step response is read from its integrator's state, trim, in input-cycle
+# means: overshoot is the largest excursion past the settled value, against the step from the
+# release to the settled value (at least STEP_FLOOR_V), and settling is to within BAND_V. The
+# phases themselves still move for tens of ns after the release as the ring settles, so their
+# high times would charge the ring's start to the loop. At 0.5 to 0.6 ps/mV of trim, BAND_V is
+# about 2 ps of high time.
+BAND_V = 4e-3
+STEP_FLOOR_V = 20e-3
 # The integrator's rails: the trim levels where its output's slope falls to half, lowest over the
 # four corners in the duty loop's open-loop bench (design note "Duty loops"): 0.104 V above ground
 # and 0.52 V below the supply.
@@ -64,14 +67,15 @@ def main():
     print(f"loop_release_ns = {release * 1e9:.2f}")
     mid = float(np.mean(measure.cycle_means(t, w["v(xtx.mid)"], F_IN, t0, t1)[1]))
     period_ps = 1e12 / F_IN
-    to_ps = period_ps / vdd
     worst_overshoot, worst_settle, worst_headroom = 0.0, 0.0, None
     for phase in "abc":
-        r = measure.settling(t, w[f"v(xtx.{phase})"], release, F_IN, t0, t1,
-                             BAND_PS / to_ps, STEP_FLOOR_PS / to_ps)
-        trim = float(np.mean(measure.cycle_means(t, w[f"v(xtx.trim_{phase})"], F_IN, t0, t1)[1]))
+        trim_wave = w[f"v(xtx.trim_{phase})"]
+        r = measure.settling(t, trim_wave, release, F_IN, t0, t1, BAND_V, STEP_FLOOR_V)
+        trim = r["final"]
         headroom = min(trim - RAIL_LOW_V, vdd - RAIL_HIGH_FROM_VDD_V - trim)
-        print(f"loop_{phase}_step_ps = {r['step'] * to_ps:.2f}")
+        _, high = measure.cycle_means(t, w[f"v(xtx.{phase})"], F_IN, release - 1 / F_IN, t1)
+        print(f"loop_{phase}_high_at_release_ps = {(high[0] / vdd - 0.5) * period_ps:.2f}")
+        print(f"loop_{phase}_step_mv = {r['step'] * 1e3:.1f}")
         print(f"loop_{phase}_overshoot_pct = {r['overshoot_pct']:.1f}")
         print(f"loop_{phase}_settle_ns = {r['settle_s'] * 1e9:.1f}")
         print(f"loop_{phase}_trim_mv = {(trim - mid) * 1e3:.1f}")

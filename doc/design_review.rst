@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit design, and its ring bias and
-drawn core a third time after the first transistor run. Both reviews worked concrete
+The plan was reviewed twice before circuit design, its ring bias and
+drawn core a third time after the first transistor run, and its edge accuracy
+a fourth time after the spur rows missed over three attempts. Both reviews worked concrete
 cases by hand and ran no simulation. The tables below keep each finding, how
 bad it was, what we changed, and the row or run of this project that now
 covers it. Figures quoted here come from the reviews' arithmetic, not from our
@@ -188,3 +189,72 @@ configuration, after the first transistor cut.
      - minor
      - About 0.4 mA a stage, ring and bias within about 4 mW at tt.
      - se row at ss_hot; pdc row; ring power printed by the phases bench
+
+Fourth review
+-------------
+
+The fourth review read the plan's edge-accuracy and sleep sections after the
+spur rows had missed over three attempts. The loops, the phases-valid signal
+and the rows below were built against it. Case 14 belongs to the sleep work
+and is not built yet.
+
+"Untrimmed" in the specification's spur rows is read as the review reads it:
+no setting is made per part at test, and nothing is kept across power cycles.
+The duty loops are part of the circuit. They start from their power-up state
+in every run (each integrator's bleed puts trim at mid in the operating
+point), settle while the macro transmits, and hold their state only while it
+stays powered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A loop held by ring_en and force_en alone integrates the static phases
+       of the first nanoseconds after EN, rails, and starts the burst with a
+       large 2fi spur. A filter that tracks while held is just as wrong.
+     - fails the spur rows after every mode change
+     - sultrio_valid releases the loops twelve rising edges of a after
+       ring_en rises with force_en low, and resets at once on ring_en low or
+       force_en high. A held loop opens its filter's input gate and parks its
+       integrator's input stage, so integrator and filter node both keep
+       their state.
+     - each tx run prints the release time and each loop's step, overshoot,
+       settling and state; ``make modes`` prints each integrator's state
+       before and after every mode change and the spurs after each restart
+       (mode-change note)
+   * - 14
+     - After an EN rise, TEST exit or wake the drivers pass 1 1 1 for about
+       12 ns, and nothing keeps them in one branch until the phases run.
+     - reliability of every burst start
+     - Not built here. It belongs to the sleep work, which extends phases
+       valid to hold the drivers forced until the phases run.
+     - enable_first_rise stays in the pending list with its reason
+   * - 15
+     - REFCLK at 55% duty alone puts tens of picoseconds of high-time error
+       on one phase, and a loop whose range only covers the CI runs at 50%
+       saturates in the field.
+     - false pass of the spur rows
+     - Each tx run prints each integrator's headroom to its rails. Rows of our
+       own hold the nominal spurs and the headroom at every corner with
+       REFCLK at 45% and 55% duty and 200 ps edges, and the headroom over the
+       spur rows' mismatch samples. ``make spurs-duty`` runs those samples at
+       55% duty.
+     - spur_fi_refclk_duty, spur_2fi_refclk_duty, loop_headroom,
+       loop_headroom_refclk_duty and loop_headroom_samples rows; the 55%
+       sample run in the spur note
+   * - 16
+     - Whole-chain runs for loop settling and margin at four corners could
+       push CI past 30 minutes, and slow loops would need tx runs far longer
+       than 300 ns.
+     - blocks CI
+     - The tx bench runs 300 ns, the loops are released about 50 ns in, and
+       the spurs are read over the last 24 input cycles. Each loop's overshoot
+       after release stands in for a step response, judged at every corner.
+     - loop_overshoot and loop_overshoot_refclk_duty rows; CI time in the
+       closing note of the issue

@@ -4,7 +4,7 @@ Each phase at the core's input gets a loop that low-passes it, compares the resu
 reference shared by the three loops, and integrates the difference into the trim input of that
 phase's buffer. A phase whose high time is too long lifts its filtered level above ref and drives
 trim up, which shortens the high time. The loops run only while `valid` is high, and
-sultrio_valid raises it four clock edges after the ring is enabled and released.
+sultrio_valid raises it twelve clock edges after the ring is enabled and released.
 
 ## How it works
 
@@ -27,11 +27,21 @@ the three loops and makes no spur.
 (XO1, XO2) through XS1, with XCM from trim back to its input. Ref is on the mirror side, so the
 slow mirror never carries the signal. The first stage stays biased through a hold, and XS2 parks
 its output on the mirror node while XS1 is open. Cutting the tail instead gave a 150 mV kick on
-trim at every release. A bleed transconductor with a tail of tens of pA pulls trim to ref through
-the Miller node, which puts trim at ref in the operating point.
+trim at every release. A bleed transconductor with a tail of tens of pA pulls trim to mid through
+the Miller node, which puts trim at the buffers' zero in the operating point.
 
-**Phases valid.** Four static master-slave flops with asynchronous reset count rising edges of
-core input a. Reset is ring_en low or force_en high, and the masters reset through NAND gates and
+**Mid.** The buffers' trim pairs compare trim with mid, not with ref. Ref follows the filter's
+50% level, which is 0.37 V at ss_cold, and trim's rails lie about 0.1 V above ground and 0.5 V
+below the supply, so a zero at ref would leave the trim almost no range downwards. sultrio_duty_ref
+also gives mid, VDD/2 from two equal long PMOS diodes in series, each with its body on its own
+source, so the trim has about as much range each way at every corner. An error of mid is common
+to the three buffers and moves only where each trim settles.
+
+**Phases valid.** Twelve static master-slave flops in a chain, with asynchronous reset, count
+rising edges of core input a. With four, valid rose about 25 ns after ring_en, while the ring was
+still reaching its swing and the phases' high times were still 100 to 600 ps from their final
+values, and each loop took a 50 mV kick at release (tx at tt, development tree). Twelve put the
+release at about 50 ns. Reset is ring_en low or force_en high, and the masters reset through NAND gates and
 the slaves through NOR gates, so every flop holds 0 whatever the clock level. Once valid is high
 the clock into the flops stops, and the cell then draws about 2 uA for its input inverter.
 
@@ -40,6 +50,7 @@ the clock into the flops stops, and the cell then draws about 2 uA for its input
 | phase | core input a, b or c (about 60 uW into the filter at tt) |
 | valid | high while the loop runs, from sultrio_valid |
 | ref | shared reference from sultrio_duty_ref |
+| mid | the buffers' trim zero from sultrio_duty_ref, where the bleed holds trim |
 | vbn | the ring's tail-mirror gate, 3.3 uA per um at L = 1 um at tt |
 | trim | integrator output to the phase buffer, held while valid is low |
 | vddd, vss | supply and ground |
@@ -51,6 +62,9 @@ the clock into the flops stops, and the cell then draws about 2 uA for its input
 | valid | to the three loops |
 
 ## Figures
+
+The open-loop figures below were taken before mid existed, with the bleed on ref, so their trim
+figures are read from ref.
 
 Open loop, `signoff sim signoff/sultrio.toml duty_loop --corner tt,ss_hot,ss_cold,ff_cold
 --samples 0 -j 2` (schematic). Two loops share the phase and ref. The filter gain and the range

@@ -216,6 +216,13 @@ present sizes, whose phase does not pass 180 degrees below the crossover.
 
 ## Stronger injection pair on the longer loads
 
+This ring was built and measured, and not taken. On it, the transmitter with the previous phase
+buffers missed spur_fi_nominal at ss_cold (-27.27 dBc, `signoff sim signoff/sultrio.toml tx
+--corner ss_cold --samples 0` in the development tree, no duty loops), against -34.45 dBc for the
+ring of attempt 2. At ss_cold the longer loads swing 1.33 V a side and the pairs and tails run in
+triode near the bottom, and A lagged B and C by 55 and 67 ps at their differential crossings.
+The transmitter keeps attempt 2's sizes with the change of the next section.
+
 This cut takes the longer loads above (40/0.25 and 80/0.25 um, with their
 replica copies) and widens the injection tail, so that the ring locks 8% either
 side of 305 MHz again. Injection locking's range grows with the injected
@@ -348,3 +355,39 @@ An injection tail as large as the main one (160/2 um, pair 16/0.5 um) left the
 ring without a clean oscillation at ss_cold. Its swing stayed near 0.18 V a
 side and the centring search found no 305 MHz between 0.76 and 0.84 V. We did
 not look into it further.
+
+## Second pairs switched on the stage inputs
+
+Only stage 1's second pair (the injection pair) steered its current. The dummy pairs of stages 2
+and 3 had both gates on vdda, so their current split evenly and stage 1 alone swung further. A
+lagged B and C at their differential crossings by 20 and 5 ps at tt and by 52 and 35 ps at
+ss_cold (phases bench, attempt 2's ring). The phase buffers then had to cancel that, and the
+previous buffer did so only by the luck of its slope-dependent delay.
+
+Now the second pair of stages 2 and 3 switches on that stage's own inputs. A locked clock switches
+stage 1's injection pair in step with that stage's inputs, so every stage steers the same current
+and the replica, which already modelled the second pair's whole tail on the low side, matches all
+three. The centring search runs the ring the same way, with stage 1's injection pair on its own
+inputs (bn, bp), and a 1 ns current pulse into ap kicks the balanced ring into oscillation. The
+steered current makes the ring faster at the same vctrl, and the centring values fell by about
+3 mV (table in the datasheet).
+
+Ring-level skews of B and C against A, and duty errors, at the differential crossings (phases
+bench, development tree, `--samples 0`, with the differential-crossing phase buffers):
+
+| Corner | Skew B / C (ps) | Duty A / B / C (ps) | Swing (V) | Ring and bias (mW) |
+|---|---|---|---|---|
+| tt | -8.7 / 7.8 | 5.3 / 12.5 / -8.1 | 0.75 | 2.42 |
+| ss_hot | -9.2 / 14.9 | 10.1 / 13.0 / -13.0 | 0.79 | 2.15 |
+| ss_cold | -4.4 / 23.4 | 14.5 / 19.5 / -17.7 | 1.05 | 2.93 |
+| ff_cold | -9.8 / 5.7 | 4.5 / 11.6 / -7.4 | 0.39 | 1.60 |
+
+What remains has one sign at every corner (B early, C late). B's nodes carry no second pair's
+gates (stage 1's injection pair is driven by the input buffer), while A's and C's carry one each,
+about 11 fF a side against roughly 150 fF. A dummy gate load on bn and bp is the next step; it was
+not tried.
+
+Making the injection pair's own edges as slow as the ring's (weak drivers with 50 fF on inj and
+inj_b) was tried and not taken. With a development phase buffer (the previous one with its trim
+through a transmission gate) it moved the buffers' skew from -2 to +29 ps at tt, and at ss_hot the ring no longer held its phases (duty errors of 53 ps on all three
+phases and skews of 36 and 97 ps).
