@@ -83,6 +83,12 @@ def main():
         worst_overshoot = max(worst_overshoot, r["overshoot_pct"])
         worst_settle = max(worst_settle, r["settle_s"])
         worst_headroom = headroom if worst_headroom is None else min(worst_headroom, headroom)
+    # The loops move each phase's edges symmetrically, so the carrier phase should stand still
+    # while they settle: its span over four-cycle windows from the release, and over the final window
+    _, carrier = measure.carrier_phase_track_deg(t, out, 3 * F_IN, F_IN / 4, 0.0, release, t1)
+    _, final_carrier = measure.carrier_phase_track_deg(t, out, 3 * F_IN, F_IN / 4, 0.0, t0, t1)
+    print(f"carrier_move_after_release_deg = {np.ptp(carrier):.2f}")
+    print(f"carrier_move_final_deg = {np.ptp(final_carrier):.2f}")
     print(f"loop_overshoot_pct = {worst_overshoot:.1f}")
     print(f"loop_settle_ns = {worst_settle * 1e9:.1f}")
     print(f"loop_headroom_mv = {worst_headroom * 1e3:.1f}")

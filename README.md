@@ -110,6 +110,7 @@ Other targets, each at `CORNER=tt` unless another is given:
 | `make lock FIN=310e6 PHASE=240` | one point of the lock sweep |
 | `make sense`, `make bias_loop`, `make startup`, `make lock_range`, `make duty_loop`, `make valid` | one bench; `SAMPLES=8` adds the mismatch samples |
 | `make phases` | ring, phase buffers and drivers over the eight mismatch seeds at tt: each part's skew and duty and the free-running spread |
+| `make spurs-duty` | the tx bench's eight mismatch samples at tt with REFCLK at 55% duty and 200 ps edges, outside CI (spur note) |
 | `make layout fold` | draws the core (build/layout/sultrio_core.gds), extracts it and folds the fingers back |
 | `make core`, `make layout-plot` | the core bench on the drawn core; the layout picture |
 | `make model` | compiles model/sultrio_stage.va with OpenVAF |

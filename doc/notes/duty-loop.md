@@ -37,11 +37,13 @@ also gives mid, VDD/2 from two equal long PMOS diodes in series, each with its b
 source, so the trim has about as much range each way at every corner. An error of mid is common
 to the three buffers and moves only where each trim settles.
 
-**Phases valid.** Twelve static master-slave flops in a chain, with asynchronous reset, count
-rising edges of core input a. With four, valid rose about 25 ns after ring_en, while the ring was
-still reaching its swing and the phases' high times were still 100 to 600 ps from their final
-values, and each loop took a 50 mV kick at release (tx at tt, development tree). Twelve put the
-release at about 50 ns. Reset is ring_en low or force_en high, and the masters reset through NAND gates and
+**Phases valid.** A ripple counter of five static master-slave flops with asynchronous reset
+counts rising edges of core input a and raises valid at the sixteenth. With a chain of four flops
+(four edges), valid rose about 25 ns after ring_en, while the ring was still reaching its swing
+and the phases' high times were still 100 to 600 ps from their final values, and each loop took a
+50 mV kick at release (tx at tt, development tree). A chain of twelve put the release at about
+50 ns but took 262 transistors, 40% of the transmitter's, and every tx run pays for them; the
+counter takes 122. Reset is ring_en low or force_en high, and the masters reset through NAND gates and
 the slaves through NOR gates, so every flop holds 0 whatever the clock level. Once valid is high
 the clock into the flops stops, and the cell then draws about 2 uA for its input inverter.
 
@@ -135,6 +137,11 @@ times next to its zero point gave the same 15.5 and 10.7 ps for seeds 5 and 8.
 
 Phases valid, `signoff sim signoff/sultrio.toml valid --corner C --samples 0`, with clock from a
 driver into 2.4 pF and releases half a period from the nearest edge:
+
+With the counter, at tt only (same command, development tree): valid stays at 0.0 mV at power-up
+and 0.03 mV while forced, rises at the 16th rising edge both times (52.3 ns after force_en falls),
+falls 602 ps after force_en rises and 570 ps after ring_en falls, and the cell draws 1.80 uA
+with valid high. The table is the four-flop chain's, at every corner:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
