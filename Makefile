@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 BENCHES := tx sense bias_loop startup lock_range duty_loop valid
 
-.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases spurs-duty crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views model model-bench evm python
+.PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases spurs-duty power crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views model model-bench evm python
 
 all: test
 
@@ -40,6 +40,10 @@ phases: $(VIEWS)
 spurs-duty: $(VIEWS)
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 8 --at duty=0.55 --at tedge=200p \
 	    --out build/spurs-duty
+
+# supply power block by block at tt and ss_hot, for the datasheet
+power: $(VIEWS)
+	$(SIGNOFF) sim $(CONFIG) power --corner tt,ss_hot --samples 0 --out build/power
 
 # one point of the lock sweep (FIN=310e6 PHASE=120 for another)
 FIN ?= 300e6

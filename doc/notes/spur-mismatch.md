@@ -156,6 +156,40 @@ way (note "Crossings of the ranges", first run). The transmitter keeps the
 ring of attempt 2. Its spur figures in the README and datasheet come from the
 sign-off run that they name.
 
+## Attempt 4: duty loops, a ring whose stages steer alike, and buffers on the differential crossing
+
+Change, in three parts (design notes "Duty loops, their reference and phases valid", "Ring bias,
+second transistor cut" and "Phase buffer"):
+
+- Three duty loops, one a phase. Each low-passes its phase at the core's input, integrates its
+  difference from a reference shared by the three, and moves its phase buffer's trim, an offset at
+  the buffer's input that moves the rising and the falling edge by the same amount, opposite ways.
+  sultrio_valid releases them at the sixteenth edge of a after ring_en, about 60 ns in, and holds
+  integrator and filter while the ring is stopped or forced.
+- The ring keeps attempt 2's sizes, and the second pairs of stages 2 and 3 now switch on their own
+  inputs, so every stage steers the same current. A's lag behind B and C at the ring's differential
+  crossings fell from 20 and 5 ps to about 9 ps either way at tt, and from 52 and 35 ps to 4 and
+  -23 ps at ss_cold.
+- The phase buffers follow the differential crossing (AC coupling, clamp-level trim, NMOS first
+  stage and slicer), with their trim pair degenerated to 0.5 to 0.6 ps/mV.
+
+@@ATTEMPT4_RUNS@@
+
+### What was tried on the way
+
+- Attempt 3's longer loads with an injection tail of 3/8 (ring note, "Stronger injection pair")
+  met lock_range everywhere but missed spur_fi_nominal at ss_cold, -27.27 dBc, against -34.45
+  for attempt 2's ring. That was before the second pairs were switched, which removed most of the
+  same lag on attempt 2's ring. Attempt 3's loads with switched second pairs were not run.
+- The first differential-crossing buffer on attempt 2's ring gave a nominal fi of about -30.7
+  dBc at tt (estimate from the phases bench's edges): it showed the ring's own lag of A, which the
+  previous buffer had cancelled by the shape of its delay against slope.
+- Trims added to the previous buffer (phase buffer note, "Earlier buffers") either lacked range or
+  made fi miss at ss_hot and ss_cold (-29.59 and -25.35 dBc with the loops running) through 20 to
+  30 ps of buffer skew on A.
+- The first trim pair's gain of 2 to 5 ps/mV put the loops in a limit cycle at tt and ff_cold.
+- Phases valid after four edges released the loops while the ring was still starting.
+
 ## Where this leaves the spur rows
 
 The 2fi spur follows the duty errors, and after attempt 3 they are 11 to 18 ps
