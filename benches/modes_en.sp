@@ -15,5 +15,7 @@ vtck tck_source 0 0
 ven en_source 0 pwl(0 0 {ton} 0 {ton+tpin} {vdd} {toff} {vdd} {toff+tpin} 0
 + {trestart} 0 {trestart+tpin} {vdd})
 
-.tran 10p 275n
+* The loops settle against each other within about 100 ns of valid rising again, and the
+* spurs are read over the last 24 input cycles after that.
+.tran 10p 380n
 .end

@@ -34,6 +34,8 @@ rl load 0 50
 + v(xtop.xtx.xcore.mid_pu1) v(xtop.xtx.xcore.mid_pd1) v(xtop.xtx.xcore.mid_pu2)
 + v(xtop.xtx.xcore.mid_pd2) v(xtop.xtx.xcore.mid_pu3) v(xtop.xtx.xcore.mid_pd3)
 + v(xtop.xtx.pha) v(xtop.xtx.ap) v(xtop.xtx.an)
++ v(xtop.xtx.valid) v(xtop.xtx.trim_a) v(xtop.xtx.trim_b) v(xtop.xtx.trim_c) v(xtop.xtx.mid)
++ v(xtop.xtx.ref)
 
 .control
 run
@@ -46,4 +48,6 @@ wrdata modes.dat v(en) v(test) v(tck) v(refclk) v(load) i(vpa) i(vdd) i(vda) i(v
 + v(xtop.xtx.xcore.mid_pu1) v(xtop.xtx.xcore.mid_pd1) v(xtop.xtx.xcore.mid_pu2)
 + v(xtop.xtx.xcore.mid_pd2) v(xtop.xtx.xcore.mid_pu3) v(xtop.xtx.xcore.mid_pd3)
 + v(xtop.xtx.pha) v(xtop.xtx.ap) v(xtop.xtx.an)
++ v(xtop.xtx.valid) v(xtop.xtx.trim_a) v(xtop.xtx.trim_b) v(xtop.xtx.trim_c) v(xtop.xtx.mid)
++ v(xtop.xtx.ref)
 .endc

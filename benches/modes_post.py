@@ -1,4 +1,4 @@
-"""Figures of the mode-change benches: shoot-through, static current, forced states and relock."""
+"""Mode-change figures: shoot-through, static current, forced states, relock and the duty loops."""
 import math
 import os
 import subprocess
@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from sultrio import measure, stage
 from sultrio.waveform import read_wrdata
+from tx_post import BAND_PS, CYCLES, RAIL_HIGH_FROM_VDD_V, RAIL_LOW_V, STEP_FLOOR_PS
 
 F_IN = 305e6
 SETTLE = 100e-9
@@ -20,6 +22,12 @@ STEADY_SPAN = 20e-9
 STATIC_SPAN = 5e-9
 GUARD = 0.25
 CORE = "v(xtop.xtx.xcore.{})"
+PHASE = "v(xtop.xtx.{})"
+TRIM = "v(xtop.xtx.trim_{})"
+VALID = "v(xtop.xtx.valid)"
+MID = "v(xtop.xtx.mid)"
+REF = "v(xtop.xtx.ref)"
+STATE_CYCLES = 5
 NETS = ["ab", "bb", "cb"] + [stack[3] for stack in stage.STACKS.values()]
 
 # At tt the table check reads 0.65 to 0.87%. On the schematic core the shoot-through
@@ -185,6 +193,97 @@ class Record:
         t0 = t1 - math.floor(STEADY_SPAN * F_IN) / F_IN
         return float(np.angle(measure.tone(self.t, self.w["v(load)"], 3 * F_IN, t0, t1), deg=True))
 
+    def loop_states(self, label, t0, t1):
+        """Each integrator's trim - mid over [t0, t1], and the least headroom to its rails."""
+        mid = stage.mean(self.t, self.w[MID], t0, t1)
+        headroom = math.inf
+        for phase in "abc":
+            trim = stage.mean(self.t, self.w[TRIM.format(phase)], t0, t1)
+            print(f"{label}_loop_{phase}_trim_mv = {(trim - mid) * 1e3:.1f}")
+            headroom = min(headroom, trim - RAIL_LOW_V, self.vdd - RAIL_HIGH_FROM_VDD_V - trim)
+        print(f"{label}_loop_headroom_mv = {headroom * 1e3:.1f}")
+
+    def loop_extremes(self, label, t0, t1):
+        """Each trim - mid furthest from mid over the input cycles of [t0, t1], and the least headroom."""
+        headroom = math.inf
+        for phase in "abc":
+            trim = self.w[TRIM.format(phase)]
+            _, offsets = measure.cycle_means(self.t, trim - self.w[MID], F_IN, t0, t1)
+            _, levels = measure.cycle_means(self.t, trim, F_IN, t0, t1)
+            print(f"{label}_loop_{phase}_extreme_mv = {offsets[np.argmax(np.abs(offsets))] * 1e3:.1f}")
+            headroom = min(headroom, np.min(levels) - RAIL_LOW_V,
+                           self.vdd - RAIL_HIGH_FROM_VDD_V - np.max(levels))
+        print(f"{label}_loop_least_headroom_mv = {headroom * 1e3:.1f}")
+
+    def spurs(self, label, t0, t1):
+        out = self.w["v(load)"]
+        print(f"{label}_spur_fi_dbc = {measure.spur_dbc(self.t, out, F_IN, 3 * F_IN, t0, t1):.2f}")
+        print(f"{label}_spur_2fi_dbc = {measure.spur_dbc(self.t, out, 2 * F_IN, 3 * F_IN, t0, t1):.2f}")
+
+    def drift(self, v, t0, t1):
+        """Mean of v over the last STATE_CYCLES input cycles of [t0, t1] less that over the first."""
+        _, means = measure.cycle_means(self.t, v, F_IN, t0, t1)
+        return float(np.mean(means[-STATE_CYCLES:]) - np.mean(means[:STATE_CYCLES]))
+
+    def loops(self, label, restart, t_change, t_restart):
+        """Duty loops and phases valid from before a mode change to the end of the record."""
+        t_end = self.t[-1]
+        span = STATE_CYCLES / F_IN
+        steady = math.floor(STEADY_SPAN * F_IN) / F_IN
+        self.loop_states("steady", t_change - span, t_change)
+        self.spurs("steady", t_change - steady, t_change)
+
+        # valid across the change, and the phases' edges before it rises again
+        falls = self.edges(VALID, "fall")
+        falls = falls[(falls > t_change) & (falls < t_restart)]
+        rises = self.edges(VALID, "rise")
+        release = t_restart
+        if falls.size == 0:
+            print(f"{label}_valid_falls = 0")
+        else:
+            print(f"{label}_valid_fall_ns = {(falls[0] - t_change) * 1e9:.2f}")
+            print(f"{label}_valid_rises = {np.count_nonzero((rises > falls[0]) & (rises < t_restart))}")
+            rises = rises[rises > t_restart]
+            if rises.size == 0:
+                release = None
+                print(f"{restart}_valid_rises = 0")
+            else:
+                release = rises[0]
+                print(f"{restart}_valid_rise_ns = {(release - t_restart) * 1e9:.2f}")
+                for phase in "abc":
+                    edges = self.edges(PHASE.format(phase), "rise")
+                    count = np.count_nonzero((edges > t_restart) & (edges < release))
+                    print(f"{restart}_valid_edges_{phase} = {count}")
+
+        # held or free-running state, and the furthest excursion to the end
+        self.loop_states(label, t_restart - span, t_restart)
+        self.loop_extremes(label, t_change, t_end)
+
+        # spurs where the lock row judges the phase, and over the tx bench's cycles at the end
+        early = t_restart + SETTLE
+        self.spurs(f"{restart}_early", early, early + steady)
+        t0 = t_end - CYCLES / F_IN
+        self.spurs(restart, t0, t_end)
+        self.loop_states(restart, t0, t_end)
+
+        # A high-time error common to the three phases makes no spur, and it keeps drifting long
+        # after the loops agree with each other, so each phase is judged settled on its high time
+        # against the mean of the three.
+        to_ps = 1e12 / F_IN / self.vdd
+        common = sum(self.w[PHASE.format(phase)] for phase in "abc") / 3
+        print(f"{restart}_common_drift_ps = {self.drift(common, t0, t_end) * to_ps:.2f}")
+        print(f"{restart}_ref_drift_mv = {self.drift(self.w[REF], t0, t_end) * 1e3:.2f}")
+        if release is None or release >= t0:
+            print(f"{restart}_loops_unsettled = 3")
+            return
+        unsettled = 0
+        for phase in "abc":
+            response = measure.settling(self.t, self.w[PHASE.format(phase)] - common, release, F_IN,
+                                        t0, t_end, BAND_PS / to_ps, STEP_FLOOR_PS / to_ps)
+            print(f"{restart}_loop_{phase}_settle_ns = {response['settle_s'] * 1e9:.1f}")
+            unsettled += int(release + response["settle_s"] > t0)
+        print(f"{restart}_loops_unsettled = {unsettled}")
+
     def ring_stop(self, label, t_stop, t_end):
         """Phase-buffer edges after the ring has had 5 ns to stop, and the drain's settling."""
         late = self.edges("v(xtop.xtx.pha)", "rise")
@@ -212,6 +311,7 @@ def en_case(record):
     record.change("restart", t_on, record.t[-1], steady_ma)
     after = record.relock("restart", t_on)
     print(f"restart_phase_shift_deg = {measure.wrap(after - np.mod(-before, 360), 360):.2f}")
+    record.loops("stop", "restart", t_off, t_on)
 
 
 def test_case(record):
@@ -239,6 +339,7 @@ def test_case(record):
 
     record.change("exit", t_exit, record.t[-1], steady_ma)
     record.relock("exit", t_exit)
+    record.loops("test", "exit", t_entry, t_exit)
 
 
 def refclk_case(record):
@@ -266,6 +367,7 @@ def refclk_case(record):
 
     record.change("restart", t_restart, record.t[-1], steady_ma)
     record.relock("restart", t_restart)
+    record.loops("free", "restart", t_stop, t_restart)
 
 
 def check_case(record):

@@ -19,5 +19,7 @@ vtest test_source 0 0
 vtck tck_source 0 0
 ven en_source 0 pwl(0 0 {ton} 0 {ton+tpin} {vdd})
 
-.tran 10p 292n
+* The loops run on through the gap and take about 370 ns to settle after REFCLK returns, and
+* the spurs are read over the last 24 input cycles after that.
+.tran 10p 660n
 .end

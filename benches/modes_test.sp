@@ -15,5 +15,7 @@ ven en_source 0 pwl(0 0 {ton} 0 {ton+tpin} {vdd})
 vtest test_source 0 pwl(0 0 {tentry} 0 {tentry+tpin} {vdd} {texit} {vdd} {texit+tpin} 0)
 vtck tck_source 0 pulse(0 {vdd} {tstep-tpin/2} {tpin} {tpin} {tperiod/2-tpin} {tperiod})
 
-.tran 10p 275n
+* The loops settle against each other within about 130 ns of valid rising again, and the
+* spurs are read over the last 24 input cycles after that.
+.tran 10p 420n
 .end
