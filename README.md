@@ -117,7 +117,7 @@ Other targets, each at `CORNER=tt` unless another is given:
 | `make evm` | the BPSK record on the model at tt, with the ring's phase response from a transistor lock run |
 | `make centring` | regenerates benches/vctrl.spice through the centring bench |
 | `make centring-crossings`, `make crossings` | the same for the crossings of the ranges, and each block's shortest bench at those crossings (outside CI) |
-| `make modes` | EN, TEST and REFCLK changes on sultrio_top, once outside CI after `make layout fold seq-netlist`, with shoot-through, static current and relock (design note "Mode changes") |
+| `make modes` | EN, TEST and REFCLK changes on sultrio_top, once outside CI after `make layout fold seq-netlist`, with shoot-through, static current, relock, and the duty loops' state and the spurs across each change (design note "Mode changes") |
 | `make seq` | the sequencer's RTL testbench in Icarus |
 | `make seq-netlist` | synthesises the sequencer and writes its gates as SPICE (build/seq/sultrio_seq.spice), which every bench on sultrio_top needs |
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow in build/flow and times it at the slow and fast corners |
