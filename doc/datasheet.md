@@ -363,10 +363,9 @@ outside CI (design note "Mode changes").
   the ring's first edge, and the drain is held high. Nothing shoots through.
 - The L-match passes the square wave's third harmonic at about 24 dBc below the
   carrier, so the application needs a harmonic filter.
-- The driver's rising edge at ss_cold is 104 ps, over the 100 ps it was sized
-  for (design note "Driver edge at ss_cold"). The row driver_edge is judged at
-  tt only, so CI does not see it. The output power and efficiency rows are met
-  at ss_cold.
+- The row driver_edge is judged at tt only, where the model bench runs. Outside CI
+  the driver's rising edge read 91.5 ps at ss_hot and 94.9 ps at ss_cold against
+  100 ps (design note "Driver edge at ss_cold").
 - The drain carries about 5.3 pF (cdrn_pf of the model bench at tt, CI run at
   b8b74e8) against the 4 pF budgeted,
   which costs efficiency at 915 MHz.

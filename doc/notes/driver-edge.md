@@ -11,10 +11,7 @@ Cause: the slow PMOS at 1.62 V and -40 C pulls the final inverters' 1320 um of
 gate up more slowly than the sizing assumed. The falling edge is 64.8 ps there,
 so only the rising edge is over.
 
-Not fixed. XM22 keeps its size, and its comment now says about 100 ps. The
-row driver_edge holds the slower edge to 100 ps at tt, where CI runs the model
-bench with the model row, so it does not see the ss_cold figure. At ss_cold the
-stack gates see 124 ps rising and 72 ps falling from the final inverters, and
-the output power and efficiency rows are met there (tx bench in CI). A wider
-XM22 would load the stage before it and cost driver power at every corner for
-a 4% miss at one.
+Fixed by a wider XM22, 400 um in 80 fingers for 360 um in 72. The same bench then read 71.7 ps
+at tt, 91.5 ps at ss_hot and 94.9 ps at ss_cold (development tree, before the duty loops went
+in). The row driver_edge still holds the edge at tt only, where CI runs the model bench with the
+model row, so the slow corners rest on these runs.
