@@ -336,6 +336,24 @@ The three slices hold the stacks and the final inverter of A, B and C in that
 order, with the drain band across the middle and the gate trunks below the
 stacks. The layout note in doc/notes/ gives the floorplan and the buses.
 
+## Duty loops
+
+Each phase's high time at the core's input is held by its own duty loop. The loop low-passes the
+phase, integrates its difference from a reference that the three loops share, and moves its phase
+buffer's trim, an offset at the buffer's input that moves the rising edge one way and the falling
+edge the other by the same amount. The centre of each phase, and with it the carrier phase and
+the fi spur, stays where the ring puts it. An error of the shared reference moves all three high
+times alike and makes no spur. The loops run once phases valid rises, at the sixteenth rising
+edge of A after the ring is enabled and not forced (about 60 ns after EN at tt), and hold their
+integrator and filter while it is low.
+
+The loops are part of the circuit. They start from their power-up state (trim at mid) in every
+run and in every burst, settle while the macro transmits, and keep their state only while it
+stays powered. No setting is made per part or kept across power cycles, which is how the spur
+rows are read as untrimmed.
+
+@@LOOP_FIGURES@@
+
 ## Mode changes
 
 EN falling forces state 2 within the driver and core delays and stops the
