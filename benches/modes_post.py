@@ -12,8 +12,12 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from sultrio import measure, stage
 from sultrio.waveform import read_wrdata
-from tx_post import BAND_PS, CYCLES, RAIL_HIGH_FROM_VDD_V, RAIL_LOW_V, STEP_FLOOR_PS
+from tx_post import CYCLES, RAIL_HIGH_FROM_VDD_V, RAIL_LOW_V
 
+# a phase's high time counts as settled within BAND_PS of its final value; steps below
+# STEP_FLOOR_PS give no meaningful overshoot ratio
+BAND_PS = 2.0
+STEP_FLOOR_PS = 10.0
 F_IN = 305e6
 SETTLE = 100e-9
 FINAL_SPAN = 20e-9
