@@ -25,8 +25,10 @@ XM7 outn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 
 XM11 outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XM12 outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* injection or dummy pair, tail a quarter of the main one
-* Long, so a threshold error splits a dummy's current evenly enough.
+* second pair, tail a quarter of the main one
+* The injection pair in stage 1, and a second input pair on the stage's own inputs in stages 2
+* and 3, so that every stage steers the same current. 2 um2 gives 2.4 mV (3.4 mV um slope) on a
+* quarter of the current, about 0.6 mV at the stage's input beside the main pair's 1.4 mV.
 XM8 outn injp itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM9 outp injn itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM10 itail vbn tail_source vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

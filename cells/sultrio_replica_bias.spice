@@ -17,7 +17,7 @@ XM19 replica_source vdda vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7
 * of their 3.1 mV errors (2.2 mV); a replica scaled N times would divide that by sqrt(N).
 XM4 replica vdda replica_tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XM5 replica_tail vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-* half of a dummy pair
+* half of a second pair, whose whole tail flows on the low side
 XM6 replica vdda replica_itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XM7 replica_itail vctrl replica_source vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * loads, and the cross-coupled device that is off on the low side

@@ -263,6 +263,14 @@ def phase_track_deg(t, v, f, t_ref, level, t0, t1):
     return rises, np.unwrap(phases, period=360)
 
 
+def _whole_windows(t0, t1, rate, name):
+    """How many whole windows of 1/rate fit in [t0, t1], at least one."""
+    count = int(math.floor((t1 - t0) * rate * (1 + 1e-12)))
+    if count < 1:
+        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s holds no whole {name} of {1 / rate:.6g} s")
+    return count
+
+
 def carrier_phase_track_deg(t, v, f, f_window, t_ref, t0, t1):
     """Phase of the tone at f over consecutive windows of 1/f_window from t0.
 
@@ -280,9 +288,7 @@ def carrier_phase_track_deg(t, v, f, f_window, t_ref, t0, t1):
         raise ValueError(f"f = {f:.6g} Hz is not a whole multiple of the window rate {f_window:.6g} Hz")
     t = check_time(t)
     t0, t1 = check_window(t, t0, t1)
-    count = int(math.floor((t1 - t0) * f_window * (1 + 1e-12)))
-    if count < 1:
-        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s holds no whole window of {1 / f_window:.6g} s")
+    count = _whole_windows(t0, t1, f_window, "window")
 
     centres = np.empty(count)
     phases = np.empty(count)
@@ -421,9 +427,7 @@ def cycle_means(t, v, f, t0, t1):
     v = check_signal("v", v, t)
     f = _positive("f", f)
     t0, t1 = check_window(t, t0, t1)
-    count = int(math.floor((t1 - t0) * f * (1 + 1e-12)))
-    if count < 1:
-        raise ValueError(f"[{t0:.6g}, {t1:.6g}] s holds no whole period of {1 / f:.6g} s")
+    count = _whole_windows(t0, t1, f, "period")
     centres = np.empty(count)
     means = np.empty(count)
     for k in range(count):

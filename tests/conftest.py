@@ -1,3 +1,4 @@
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -43,3 +44,13 @@ def cases():
 @pytest.fixture
 def fixtures():
     return Path(__file__).resolve().parent / "fixtures"
+
+
+@pytest.fixture(scope="module")
+def modes_post():
+    """benches/modes_post.py, loaded as a module."""
+    path = Path(__file__).resolve().parent.parent / "benches" / "modes_post.py"
+    spec = importlib.util.spec_from_file_location("modes_post", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

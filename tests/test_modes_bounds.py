@@ -1,17 +1,4 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
-
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "modes_post.py"
-
-
-@pytest.fixture(scope="module")
-def modes_post():
-    spec = importlib.util.spec_from_file_location("modes_post", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.mark.parametrize("name, value", [

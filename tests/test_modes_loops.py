@@ -1,11 +1,8 @@
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "modes_post.py"
 VDD = 1.8
 F_IN = 305e6
 T = 1 / F_IN
@@ -18,14 +15,6 @@ EDGE = 50e-12
 HOLD_HIGH = T / 2 + 12e-12
 FINAL_HIGH = T / 2 + 2e-12
 TRIMS = {"before": 0.020, "hold": 0.0215, "after": 0.014}
-
-
-@pytest.fixture(scope="module")
-def modes_post():
-    spec = importlib.util.spec_from_file_location("modes_post", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def pulses(t, rises, falls):

@@ -77,13 +77,15 @@ signoff/pending holds these rows, and CI prints it:
 
 | Row | Reason |
 |---|---|
-| spur_fi | worst of 8 mismatch samples -29.83 dBc against -30, after three recorded attempts (design note "Spurs under mismatch"). The ring's PMOS loads and the phase buffers give 16 to 37 ps one sigma of skew and duty at the core's inputs against a budget of 2 ps. The best figure reached was -33.30 dBc with longer ring loads, which cost lock range at ss_cold. |
-| spur_2fi | worst of 8 mismatch samples -21.00 dBc against -30, after the same three attempts. The duty errors drive it, and the best figure reached was -24.91 dBc. |
-| enable_first_rise | a listed miss of the mode-change runs (design note "Mode changes"). At the first EN rise after power-up the stopped ring's phase buffers are all high, so the three pull-up stacks conduct together for 12.2 ns at tt until the ring's first edge. Nothing shoots through. |
+| loop_overshoot | 116% at ss_hot against 20%. The sixteenth edge of A releases the duty loops before the ring has locked at ss_hot, and one loop first follows the ring's start. At tt, ss_cold and ff_cold the loops overshoot 10 to 15%. |
+| loop_overshoot_refclk_duty | the same with REFCLK at 55% duty: 20.1% at tt, 34.3% at ss_hot and 27.4% at ff_cold. |
+| enable_first_rise | a listed miss of the mode-change runs (design note "Mode changes"). At the first EN rise after power-up the stopped ring's phase buffers hold a static state until the ring's first edge, and the drivers pass it for about 12 ns at tt. Nothing shoots through. Holding the drivers forced until phases valid belongs to the sleep work. |
+| refclk_stop_windup | a listed miss of the mode-change runs. Phases valid stays high while REFCLK is stopped, so the duty loops wind up on the free-running ring, and 100 ns after REFCLK returns 2fi is -18.3 dBc at tt (run on the loops' first cells). |
 
 The crossings of the ranges were run once outside CI (design note "Crossings
 of the ranges") and met every row. The mode changes (EN, TEST, REFCLK) were run
-once outside CI with `make modes` (design note "Mode changes").
+once outside CI with `make modes`, on the duty loops' first cells (design note
+"Mode changes").
 
 ## Commands
 
@@ -133,7 +135,7 @@ the specification's limits in signoff/sultrio.limits.toml. signoff/sultrio_core.
 checks the drawn core alone: DRC in KLayout and Magic, LVS, and its output
 power at three corners, against signoff/sultrio_core.limits.toml. Only a last line of
 SIGNOFF PASS is signed off. Today the transmitter's run ends in SIGNOFF OPEN,
-because the two spur rows under mismatch fail and stand on the list in
+because the two rows of the duty loops' overshoot fail and stand on the list in
 signoff/pending. Every part of the specification is built.
 
 ## Contents

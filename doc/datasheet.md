@@ -52,10 +52,10 @@ measured and decoupled on its own.
 
 | Corner | Process | VDD (V) | Temperature (C) | Passives | VCTRL (V) |
 |---|---|---|---|---|---|
-| tt | typical | 1.80 | 27 | typical | 0.7116 |
-| ss_hot | slow | 1.62 | 85 | res and cap low | 0.7174 |
-| ss_cold | slow | 1.62 | -40 | res and cap high | 0.7774 |
-| ff_cold | fast | 1.98 | -40 | res and cap high | 0.6883 |
+| tt | typical | 1.80 | 27 | typical | 0.7090 |
+| ss_hot | slow | 1.62 | 85 | res and cap low | 0.7029 |
+| ss_cold | slow | 1.62 | -40 | res and cap high | 0.7867 |
+| ff_cold | fast | 1.98 | -40 | res and cap high | 0.6886 |
 
 VCTRL is the gate voltage of every tail in the ring, so the frequency rises
 with it. It draws no DC current, and the benches drive it through 1 kohm. The
@@ -352,7 +352,33 @@ run and in every burst, settle while the macro transmits, and keep their state o
 stays powered. No setting is made per part or kept across power cycles, which is how the spur
 rows are read as untrimmed.
 
-@@LOOP_FIGURES@@
+The tx bench releases the loops about 62 ns into its 300 ns run and reads the spurs over its last
+24 input cycles. Figures with no mismatch (`signoff sim signoff/sultrio.toml tx -j 8` on the
+circuits of commit 3f6de2f, the same runs as CI's tx rows):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| phases valid rises (ns) | 61.7 | 63.0 | 62.5 | 64.6 |
+| trim - mid, loops A / B / C (mV) | 49 / 56 / 29 | -10 / -15 / -42 | 106 / 111 / 70 | 19 / 13 / 12 |
+| least headroom to the integrator's rails (mV) | 323 | 301 | 176 | 450 |
+| the same with REFCLK at 55% (mV) | 289 | 273 | 146 | 440 |
+| largest overshoot of a trim after release (%) | 9.8 | **116** | 11.6 | 14.5 |
+| last trim to settle within 4 mV (ns after release) | 236 | 236 | 236 | 164 |
+| carrier phase movement over the last 24 input cycles (deg) | 0.10 | 0.03 | 0.34 | 0.23 |
+
+The trim moves a phase's high time by 0.5 to 0.6 ps per mV. Over the eight mismatch samples at tt
+the least headroom is 199 mV. The overshoot at ss_hot is the lock transient, not the loop: the
+ring has not locked when the sixteenth edge releases the loops (the carrier still moves 72 deg
+after the release at ss_hot and 29 deg at ss_cold), and the loop that starts 82 ps long first
+follows the ring's start. The rows loop_overshoot and loop_overshoot_refclk_duty stand in the
+pending list for it, and a release that waits for lock belongs to the sleep work.
+
+Once the loops have settled they hold the carrier phase: it moves by at most 0.41 deg over the
+last 24 input cycles of any tx run, at either duty. The EVM record takes the ring's phase
+response from a transistor lock run of sultrio_tx, so the loops are in it; the lock run steps
+the injection phase at 80 ns, 40 ns after the clock starts and about 18 ns after the release at
+tt, while the loops still settle.
+
 
 ## Mode changes
 
@@ -367,18 +393,28 @@ largest shoot-through, in the first cycle after a restart, is 4.5 mA against
 0.1 mA in steady transmission, where VDDPA carries 22.8 mA on average. These figures are from `make modes`, run once
 outside CI (design note "Mode changes").
 
+The duty loops hold their state across an EN or TEST change, and 2fi is
+below -58 dBc at the end of each restart. While REFCLK is stopped phases valid
+stays high, so the loops wind up on the free-running ring, and 100 ns after
+REFCLK returns 2fi is -18.3 dBc until they settle again (330 to 390 ns). The
+loop figures come from one `make modes` run on the loops' first cells (design
+note "Mode changes"); the transmitter as committed was not run through it.
+
 ## Known limits
 
-- The spurs under mismatch miss the specification: the fi spur reaches
-  -29.83 dBc and the 2fi spur -21.00 dBc in the worst of eight fixed-seed
-  mismatch samples at tt, against -30 dBc (design note "Spurs under mismatch").
-  With no mismatch both stay below -30 dBc at every corner.
+- The duty loops are released at the sixteenth edge of A, before the ring has
+  locked at ss_hot and ss_cold, so at ss_hot one loop first follows the ring's
+  start and overshoots its settled trim by 116% of its step (rows
+  loop_overshoot and loop_overshoot_refclk_duty, pending). The spurs are read
+  after the loops have settled, and every spur row is met.
+- While REFCLK is stopped the duty loops keep running and wind up (Mode
+  changes above).
 - With EN low the output stage draws 1.4 uA, but the macro draws about 1.1 mA
   at tt, because the replica bias, the phase buffers' bias and the input
   buffer stay on so that the ring restarts at once.
-- At the first EN rise after power-up the stopped ring's phase buffers are all
-  high, so the three pull-up stacks conduct together for about 12 ns before
-  the ring's first edge, and the drain is held high. Nothing shoots through.
+- At the first EN rise after power-up the stopped ring's phase buffers hold a
+  static state, and the drivers pass it for about 12 ns before the ring's
+  first edge. Nothing shoots through.
 - The L-match passes the square wave's third harmonic at about 24 dBc below the
   carrier, so the application needs a harmonic filter.
 - The row driver_edge is judged at tt only, where the model bench runs. Outside CI

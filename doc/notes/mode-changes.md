@@ -124,7 +124,13 @@ and 660 ns is an estimate that held.
 ## Results at tt
 
 Run with `make modes CORNER=tt` on commit ec4d770 (the cells of 5939218, with
-the drawn core's folded extraction and the sequencer's gates). Currents are means over the last 5 ns of
+the drawn core's folded extraction and the sequencer's gates). Those were the
+duty loops' first cells: phase buffers with a trim gate in series, phases
+valid after four edges of A, and the ring before its second pairs switched.
+The transmitter as committed (differential-crossing buffers, valid after
+sixteen edges, switched second pairs) was not run through `make modes` in this
+change, so the figures below describe the loops' behaviour across mode changes
+on those first cells only. Currents are means over the last 5 ns of
 each static state, and peaks are taken from the change to the next change or
 the end.
 

@@ -369,8 +369,9 @@ stage 1's injection pair in step with that stage's inputs, so every stage steers
 and the replica, which already modelled the second pair's whole tail on the low side, matches all
 three. The centring search runs the ring the same way, with stage 1's injection pair on its own
 inputs (bn, bp), and a 1 ns current pulse into ap kicks the balanced ring into oscillation. The
-steered current makes the ring faster at the same vctrl, and the centring values fell by about
-3 mV (table in the datasheet).
+steered current changes the ring's speed at a given vctrl, and with the same phase buffers the
+centring values moved by -2.9, -14.7, +9.5 and +0.8 mV at tt, ss_hot, ss_cold and ff_cold
+(development tree; the datasheet gives the values with the final buffers).
 
 Ring-level skews of B and C against A, and duty errors, at the differential crossings (phases
 bench, development tree, `--samples 0`, with the differential-crossing phase buffers):

@@ -168,12 +168,29 @@ second transistor cut" and "Phase buffer"):
   integrator and filter while the ring is stopped or forced.
 - The ring keeps attempt 2's sizes, and the second pairs of stages 2 and 3 now switch on their own
   inputs, so every stage steers the same current. A's lag behind B and C at the ring's differential
-  crossings fell from 20 and 5 ps to about 9 ps either way at tt, and from 52 and 35 ps to 4 and
-  -23 ps at ss_cold.
+  crossings fell from 20 and 5 ps to 9 ps at tt (B early and C late), and from 52 and 35 ps to
+  B 4 ps early and C 23 ps late at ss_cold.
 - The phase buffers follow the differential crossing (AC coupling, clamp-level trim, NMOS first
   stage and slicer), with their trim pair degenerated to 0.5 to 0.6 ps/mV.
 
-@@ATTEMPT4_RUNS@@
+Runs on the extracted core with the rest as schematic, all on the circuits of commit 3f6de2f.
+The eight sign-off samples come from `signoff sim signoff/sultrio.toml tx -j 8`, which runs every
+row of the tx bench (the same figures as the `signoff run` of CI at that commit):
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| spur_fi (dBc) | -35.34 | -38.75 | -33.16 | -37.20 | -33.01 | -36.74 | -37.40 | -36.04 |
+| spur_2fi (dBc) | -42.86 | -47.81 | -43.47 | -55.04 | -40.07 | -36.32 | -38.65 | -37.22 |
+| least loop headroom (mV) | 262 | 333 | 315 | 317 | 199 | 234 | 301 | 221 |
+
+Both rows are met: worst fi -33.01 dBc and worst 2fi -36.32 dBc against -30, so the aim of -33 dBc
+is reached with almost no margin at fi. With no mismatch fi is -43.91, -35.04, -38.15 and -44.43
+dBc and 2fi -68.06, -46.55, -38.79 and -55.72 dBc at tt, ss_hot, ss_cold and ff_cold.
+
+@@SEED_AND_DUTY@@
+
+@@SIGMA_PER_PART@@
+
 
 ### What was tried on the way
 
@@ -192,27 +209,16 @@ second transistor cut" and "Phase buffer"):
 
 ## Where this leaves the spur rows
 
-The 2fi spur follows the duty errors, and after attempt 3 they are 11 to 18 ps
-one sigma at the core's inputs against a budget of 2 ps. Somewhat more than
-half of that (in variance) is the ring's own duty error, and the rest is added
-in the phase buffers, which see each seed's unequal single-ended waveforms. Both come from PMOS
-devices that pull a node up while it slews: the ring's loads and
-cross-coupled pairs, held at short lengths by the headroom at ss_cold, and the
-buffers' followers and pairs. Halving the remaining error needs four times the
-area of those devices again, which costs ring current (se at ss_hot is 18.9%
-with the present sizes, against the 18% limit), or a duty loop on each phase
-at the core's inputs.
+Attempt 4 meets both rows, and both come off the pending list. The 2fi spur now follows only what
+the loops leave, and fi the centres of the three phases, which the loops do not move. The worst
+fi of the eight sign-off seeds, -33.01 dBc, sits at the aim of -33 dBc, so the next gain is in
+the centres: B's nodes carry no second pair's gates while A's and C's do (ring note), and the
+remaining skew has one sign at every corner.
 
-The plan's fallback, a frequency-tracking loop, was sketched and not
-completed. It would correct only the free-running spread, which attempt 3
-brought inside its budget. Its phase detector also needs the averages of two
-XOR outputs to agree within about 0.1% of the supply. A charge pump that
-steers one tail current had a 13% offset, because the steering pair sits in
-triode while both XORs are high and its mirror's gain error maps one to one
-onto detuning. Filters made of transmission gates shifted the average of a
-1.14 V input down to 0.65 V, and the specification allows no linear resistor
-(development decks at tt with ideal-edge phase sources).
-
-Both spur rows stay in signoff/pending after three recorded attempts. The best
-figures reached were -33.30 dBc at fi and -24.91 dBc at 2fi (attempt 3, not
-taken); the transmitter as built gives the figures of attempt 2.
+Before attempt 4, the plan's fallback, a frequency-tracking loop, was sketched and not completed.
+It would correct only the free-running spread, which attempt 3 brought inside its budget. Its
+phase detector needs the averages of two XOR outputs to agree within about 0.1% of the supply. A
+charge pump that steers one tail current had a 13% offset, because the steering pair sits in
+triode while both XORs are high and its mirror's gain error maps one to one onto detuning.
+Filters made of transmission gates shifted the average of a 1.14 V input down to 0.65 V, and the
+specification allows no linear resistor (development decks at tt with ideal-edge phase sources).
