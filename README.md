@@ -32,7 +32,7 @@ Circuits and Systems II, 2023), Sections II and III.
 ## Results
 
 All figures come from the `signoff run` of each configuration that
-`bash .ci/run` made at commit b8b74e8 in a clean clone. The output stage is
+`bash .ci/run` made at commit 3f6de2f in a clean clone. The output stage is
 simulated from its drawn layout (extracted, capacitance only, fingers folded
 back), and the rest of the chain from its transistor schematic with junction
 areas and estimated wire loads. signoff labels these rows "on the schematic"
@@ -41,22 +41,27 @@ each row's source and the figures behind them.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power at 915 MHz (dBm) | at least 10 | 12.37 | 10.59 | 11.35 | 13.99 |
-| System efficiency (%) | at least 18 | 23.0 | 20.0 | 24.1 | 26.5 |
-| Supply power (mW) | at most 120, at tt | 74.9 | | | |
-| Output carrier (MHz) | 914 to 916 | 915.000 | 915.000 | 914.999 | 915.000 |
-| fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-29.83, missed** | | | |
-| 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | **-21.00, missed** | | | |
-| fi, 2fi spur at most -40 dBc (stretch) | at tt | -29.83, -21.00, missed | | | |
-| fi spur, no mismatch (dBc) | at most -30 (project row) | -46.26 | -37.92 | -34.45 | -43.22 |
-| 2fi spur, no mismatch (dBc) | at most -30 (project row) | -35.15 | -30.70 | -32.41 | -36.46 |
-| Output phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.0024 | 0.0012 | 0.0165 | 0.0325 |
-| On-resistance through the sense path against direct (%) | at most 10 | 0.33 | 0.29 | 0.30 | 0.41 |
+| Output power at 915 MHz (dBm) | at least 10 | 12.39 | 10.45 | 11.34 | 13.98 |
+| System efficiency (%) | at least 18 | 23.0 | 19.5 | 23.7 | 26.4 |
+| Supply power (mW) | at most 120, at tt | 75.4 | | | |
+| Output carrier (MHz) | 914 to 916 | 914.944 | 914.971 | 914.978 | 915.052 |
+| fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -33.01 | | | |
+| 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -36.32 | | | |
+| fi, 2fi spur at most -40 dBc (stretch) | at tt | -33.01, -36.32, missed | | | |
+| fi spur, no mismatch (dBc) | at most -30 (project row) | -43.91 | -35.04 | -38.15 | -44.43 |
+| fi spur, REFCLK at 45% and 55% duty, 200 ps edges (dBc) | at most -30 (project row) | -43.28 | -35.07 | -36.70 | -44.29 |
+| 2fi spur, no mismatch (dBc) | at most -30 (project row) | -68.06 | -46.55 | -38.79 | -55.72 |
+| 2fi spur, REFCLK at 45% and 55% duty, 200 ps edges (dBc) | at most -30 (project row) | -48.83 | -44.32 | -32.03 | -42.21 |
+| Duty loops' overshoot after release, 50% / worst of 45 and 55% (%) | at most 20 (project row) | 9.8 / 20.1 | **116 / 34.3** | 11.6 / 11.7 | 14.5 / 27.4 |
+| Duty loops' least headroom, 50% / worst of 45 and 55% (mV) | above 0 (project row) | 323 / 289 | 301 / 273 | 176 / 146 | 450 / 440 |
+| Duty loops' least headroom over the 8 mismatch samples (mV) | above 0 (project row) | 199 | | | |
+| Output phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.224 | 0.052 | 2.338 | 0.381 |
+| On-resistance through the sense path against direct (%) | at most 10 | 0.33 | 0.29 | 0.29 | 0.41 |
 | Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
-| Replica-bias phase margin (deg) | at least 45 | 80.1 | 74.9 | 71.2 | 82.1 |
-| Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 4.9 | 0 |
+| Replica-bias phase margin (deg) | at least 45 | 80.2 | 75.7 | 71.0 | 82.1 |
+| Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 147.6 | 0 |
 | Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | 8 | 8 | 10 |
-| Model output power against the transistors (dB) | at most 0.5, at tt | 0.001 | | | |
+| Model output power against the transistors (dB) | at most 0.5, at tt | 0.009 | | | |
 | EVM of 1 MS/s BPSK on the model (%, stretch) | at most 3, at tt | 0.29 | | | |
 | Driver edge into the core (ps) | at most 100, at tt (project row) | 77.5 | | | |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
@@ -82,8 +87,9 @@ signoff/pending holds these rows, and CI prints it:
 | enable_first_rise | a listed miss of the mode-change runs (design note "Mode changes"). At the first EN rise after power-up the stopped ring's phase buffers hold a static state until the ring's first edge, and the drivers pass it for about 12 ns at tt. Nothing shoots through. Holding the drivers forced until phases valid belongs to the sleep work. |
 | refclk_stop_windup | a listed miss of the mode-change runs. Phases valid stays high while REFCLK is stopped, so the duty loops wind up on the free-running ring, and 100 ns after REFCLK returns 2fi is -18.3 dBc at tt (run on the loops' first cells). |
 
-The crossings of the ranges were run once outside CI (design note "Crossings
-of the ranges") and met every row. The mode changes (EN, TEST, REFCLK) were run
+The crossings of the ranges were run once outside CI on the transmitter
+before its duty loops (design note "Crossings of the ranges") and met every
+row; the transmitter as it is now has not been run there. The mode changes (EN, TEST, REFCLK) were run
 once outside CI with `make modes`, on the duty loops' first cells (design note
 "Mode changes").
 

@@ -68,7 +68,7 @@ least 350 MHz within the search range of 0.6 to 1.0 V.
 ## Performance
 
 Every figure below comes from the `signoff run` of each configuration that CI's
-`bash .ci/run` made at commit b8b74e8 in a clean clone, unless a row says
+`bash .ci/run` made at commit 3f6de2f in a clean clone, unless a row says
 otherwise. The benches feed a 305 MHz clock through 50 ohm with 100 ps edges,
 and RFOUT drives 50 ohm through 100 pF. The source column says what is
 simulated: "extracted" is the drawn output stage from its folded extraction
@@ -80,18 +80,18 @@ because most of their blocks are schematics.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| pout, output power at 915 MHz (dBm) | at least 10 | 12.37 | 10.59 | 11.35 | 13.99 | extracted |
-| se, system efficiency (%) | at least 18 | 23.0 | 20.0 | 24.1 | 26.5 | extracted |
-| pdc, supply power (mW) | at most 120, tt | 74.9 | | | | extracted |
-| tripled_typical, tripled, carrier (MHz) | 914 to 916 | 915.000 | 915.000 | 914.999 | 915.000 | extracted |
-| spur_fi, worst of 8 mismatch samples (dBc) | at most -30, tt | **-29.83, missed** | | | | extracted |
-| spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | **-21.00, missed** | | | | extracted |
-| spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -29.83, -21.00, missed | | | | extracted |
-| lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.0024 | 0.0012 | 0.0165 | 0.0325 | extracted |
-| ron, sensed against direct on-resistance (%) | at most 10 | 0.33 | 0.29 | 0.30 | 0.41 | extracted, with the sequencer's gates |
-| bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.1 | 74.9 | 71.2 | 82.1 | schematic |
-| startup, after a 1 us supply ramp (ns) | at most 1000 | 0 | 0 | 4.9 | 0 | schematic |
-| model, output power of the model against the transistors (dB) | at most 0.5, tt | 0.001 | | | | model against extracted |
+| pout, output power at 915 MHz (dBm) | at least 10 | 12.39 | 10.45 | 11.34 | 13.98 | extracted |
+| se, system efficiency (%) | at least 18 | 23.0 | 19.5 | 23.7 | 26.4 | extracted |
+| pdc, supply power (mW) | at most 120, tt | 75.4 | | | | extracted |
+| tripled_typical, tripled, carrier (MHz) | 914 to 916 | 914.944 | 914.971 | 914.978 | 915.052 | extracted |
+| spur_fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -33.01 | | | | extracted |
+| spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -36.32 | | | | extracted |
+| spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -33.01, -36.32, missed | | | | extracted |
+| lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.224 | 0.052 | 2.338 | 0.381 | extracted |
+| ron, sensed against direct on-resistance (%) | at most 10 | 0.33 | 0.29 | 0.29 | 0.41 | extracted, with the sequencer's gates |
+| bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.2 | 75.7 | 71.0 | 82.1 | schematic |
+| startup, after a 1 us supply ramp (ns) | at most 1000 | 0 | 0 | 147.6 | 0 | schematic |
+| model, output power of the model against the transistors (dB) | at most 0.5, tt | 0.009 | | | | model against extracted |
 | evm, 1 MS/s BPSK (%, stretch) | at most 3, tt | 0.29 | | | | model |
 | seq_bench, failed checks | 0 | 0 | | | | RTL |
 | seq_reset, unknown outputs after reset | 0 | 0 | | | | RTL |
@@ -100,9 +100,16 @@ because most of their blocks are schematics.
 | flow_hold, worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.124 | | | | flow |
 | sense_branch, test states with another branch on (project row) | 0 | 0 | 0 | 0 | 0 | extracted, with the sequencer's gates |
 | lock_range, each side of 305 MHz (%, project row) | at least 6 | 10 | 8 | 8 | 10 | schematic |
-| spur_fi_nominal, no mismatch (dBc, project row) | at most -30 | -46.26 | -37.92 | -34.45 | -43.22 | extracted |
-| spur_2fi_nominal, no mismatch (dBc, project row) | at most -30 | -35.15 | -30.70 | -32.41 | -36.46 | extracted |
-| driver_edge, slower driver edge into the core (ps, project row) | at most 100, tt | 77.5 | | | | schematic driver into extracted |
+| spur_fi_nominal, no mismatch (dBc, project row) | at most -30 | -43.91 | -35.04 | -38.15 | -44.43 | extracted |
+| spur_fi_refclk_duty, REFCLK at 45% and 55% duty, 200 ps edges, worse of the two (dBc, project row) | at most -30 | -43.28 | -35.07 | -36.70 | -44.29 | extracted |
+| spur_2fi_nominal, no mismatch (dBc, project row) | at most -30 | -68.06 | -46.55 | -38.79 | -55.72 | extracted |
+| spur_2fi_refclk_duty, as above (dBc, project row) | at most -30 | -48.83 | -44.32 | -32.03 | -42.21 | extracted |
+| loop_overshoot, duty loops after release (%, project row) | at most 20 | 9.8 | **116, missed** | 11.6 | 14.5 | extracted |
+| loop_overshoot_refclk_duty, worse of 45% and 55% (%, project row) | at most 20 | **20.1, missed** | **34.3, missed** | 11.7 | **27.4, missed** | extracted |
+| loop_headroom, least of the three loops (mV, project row) | above 0 | 323 | 301 | 176 | 450 | extracted |
+| loop_headroom_refclk_duty, worse of 45% and 55% (mV, project row) | above 0 | 289 | 273 | 146 | 440 | extracted |
+| loop_headroom_samples, worst of 8 mismatch samples (mV, project row) | above 0, tt | 199 | | | | extracted |
+| driver_edge, slower driver edge into the core (ps, project row) | at most 100, tt | 71.65 | | | | schematic driver into extracted |
 | core_pout, drawn core alone (dBm, `signoff run signoff/sultrio_core.toml`) | at least 10 | 12.36 | 10.57 | | 13.98 | extracted, core only |
 
 The sequencer's rows hold at one corner because the RTL bench sees none, and
@@ -115,26 +122,54 @@ More of the tx bench, same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Supply power, all supplies (mW) | 74.9 | 57.3 | 56.5 | 94.5 |
-| of which VDDPA / VDDD / VDDA (mW) | 41.0 / 31.4 / 2.40 | 29.6 / 25.2 / 2.42 | 30.2 / 23.7 / 2.63 | 54.8 / 38.2 / 1.53 |
-| B / C skew against A at the core (ps) | -3.1 / 10.2 | -11.7 / 10.1 | -3.6 / 22.4 | -1.5 / 10.6 |
-| A / B / C high time less half a period (ps) | 5.3 / 14.8 / -8.0 | 6.0 / 12.0 / -23.7 | 33.0 / 37.4 / 8.8 | 6.2 / 15.5 / -4.8 |
+| Supply power, all supplies (mW) | 75.4 | 57.0 | 57.3 | 94.9 |
+| of which VDDPA / VDDD / VDDA (mW) | 41.1 / 32.0 / 2.33 | 29.3 / 25.6 / 2.10 | 30.1 / 24.3 / 2.93 | 54.5 / 38.8 / 1.54 |
+| B / C skew against A at the core (ps) | -3.9 / 1.0 | -8.5 / 6.5 | -10.3 / 5.8 | -5.7 / -3.2 |
+| A / B / C high time less half a period (ps) | -7.2 / -7.1 / -7.7 | 30.8 / 33.0 / 26.3 | 28.8 / 36.2 / 20.4 | -36.1 / -33.6 / -33.7 |
+
+Supply power block by block (`make power`: the power bench, wired as the tx bench with one supply
+for each block group, at tt and ss_hot on the circuits of commit 3f6de2f):
+
+| Block | tt (mW) | ss_hot (mW) |
+|---|---|---|
+| input buffer | 0.04 | 0.04 |
+| ring and its replica bias | 2.29 | 2.06 |
+| phase buffers, three | 1.04 | 0.85 |
+| duty loops, their reference and phases valid | 0.06 | 0.05 |
+| drivers, three, with the phases they feed into the loops' filters | 10.67 | 8.53 |
+| core's final inverters (the stacks' gates) | 20.22 | 16.12 |
+| output stacks (VDDPA) | 41.05 | 29.33 |
+| total | 75.37 | 56.99 |
+
+The efficiency is 23.0% at tt and 19.5% at ss_hot in these runs. VDDD carries 32 mW at tt, two
+thirds of it in the final inverters that charge the stack gates and one third in the driver
+chains. The duty loops, their reference and phases valid take 0.06 mW from their own supply; the
+power that each phase sends into its loop's filter is in the drivers' figure. The transmitter
+keeps attempt 2's ring, which takes 3.2 mW less than attempt 3's, so se holds 19.5% at ss_hot
+with no saving in VDDD, and none was made.
 
 Start-up counts from the end of the supply ramp, so 0 ns means that the ring,
 its bias and the phase buffers already ran within 1% of their final period and
-bias when the ramp ended. The output carrier is 915.000 MHz at every corner
-(914.999 at ss_cold). After injection starts the carrier phase is within
-0.033 deg of its final value from 100 ns on, in all 24 runs (300 and 310 MHz,
-three start phases, four corners).
+bias when the ramp ended. The output carrier reads 914.94 to 915.05 MHz. It is
+timed from its zero crossings over the last 24 input cycles, and the few
+picoseconds of skew between the edges that open and close that window move the
+reading by tens of kHz; the carrier's phase itself moves by at most 0.41 deg
+over that window (Duty loops). After injection starts the carrier phase is within 2.34 deg of its
+final value from 100 ns on in all 24 runs (300 and 310 MHz, three start
+phases, four corners; 0.22 deg at tt), where it was within 0.033 deg before
+the duty loops, which settle over that time.
 
-With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -29.83 dBc
-and the 2fi spur -21.00 dBc, against -30 dBc in the specification. Over those
-seeds the phases at the core's inputs carry 27 and 16 ps one sigma of skew
-(B, C) and 24 to 37 ps of duty error (`make phases`, run outside CI on the same
-circuits, design note "Spurs under mismatch"). This is the main open item of this
-release. The crossings of the ranges (slow and cold with the passives low,
-fast and hot at 1.62 V, and each slow and fast corner with the other passives)
-were run once outside CI and met every row.
+With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -33.01 dBc
+and the 2fi spur -36.32 dBc, against -30 dBc in the specification (design
+note "Spurs under mismatch", attempt 4). With the loops open, the phases at the core's inputs carry 22 and 26 ps one
+sigma of skew (B, C) and 31 to 50 ps of duty error over those seeds, but the
+centres of B and C spread by only 6.3 and 7.1 ps, and the loops take the duty
+errors out (`make phases`, run outside CI on the same circuits).
+
+The crossings of the ranges (slow and cold with the passives low, fast and
+hot at 1.62 V, and each slow and fast corner with the other passives) were
+run once outside CI on the transmitter before its duty loops and met every
+row. The transmitter as it is now has not been run at them.
 
 ## Output
 

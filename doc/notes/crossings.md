@@ -24,6 +24,12 @@ drivers), sense (core sense gates), tx (the whole chain) and lock_range.
 
 ## Results
 
+These runs are of the transmitter before its duty loops. The transmitter with the loops, the
+differential-crossing phase buffers and the ring's switched second pairs has not been run at the
+crossings: `make centring-crossings` was started on it and stopped unfinished, because the
+sign-off runs needed the machine.
+
+
 | Figure | slow_cold_low | fast_hot_low | slow_hot_high | fast_cold_low |
 |---|---|---|---|---|
 | bias_pm (deg) | 70.0 | 82.7 | 75.9 | 78.8 |

@@ -187,9 +187,42 @@ Both rows are met: worst fi -33.01 dBc and worst 2fi -36.32 dBc against -30, so 
 is reached with almost no margin at fi. With no mismatch fi is -43.91, -35.04, -38.15 and -44.43
 dBc and 2fi -68.06, -46.55, -38.79 and -55.72 dBc at tt, ss_hot, ss_cold and ff_cold.
 
-@@SEED_AND_DUTY@@
+REFCLK at 55% duty with 200 ps edges over the sign-off seeds (`make spurs-duty`, that is
+`signoff sim signoff/sultrio.toml tx --corner tt --samples 8 --at duty=0.55 --at tedge=200p`):
 
-@@SIGMA_PER_PART@@
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| spur_fi (dBc) | -35.66 | -37.96 | -33.30 | -37.58 | -33.39 | @@D6F@@ | @@D7F@@ | @@D8F@@ |
+| spur_2fi (dBc) | -41.05 | -44.98 | -48.47 | -43.56 | -38.56 | @@D6S@@ | @@D7S@@ | @@D8S@@ |
+| least loop headroom (mV) | 239 | 309 | 298 | 280 | 163 | @@D6H@@ | @@D7H@@ | @@D8H@@ |
+
+Another draw, seed 11 (`signoff sim signoff/sultrio.toml tx --corner tt --samples 8 --seed 11
+--at duty=0.5 --at tedge=100p`, the first samples of the 32-sample draw that the plan asks for):
+its first three samples gave fi -38.13, -34.49 and -39.69 dBc and 2fi -36.70, -34.45 and -49.04
+dBc, with at least 224 mV of headroom. The run was stopped there, and the 32-sample draw was not
+run, because the machine was needed for the sign-off run; the review's other draws remain to be
+run.
+
+
+`make phases` on the same circuits (`signoff sim signoff/sultrio.toml phases --corner tt
+--samples 8`, trim held at mid, so the loops are open) splits the edges at the core's inputs by
+part. One sigma over the eight seeds, in ps:
+
+| Part | skew B | skew C | duty A | duty B | duty C |
+|---|---|---|---|---|---|
+| ring (differential crossings) | 16.4 | 11.8 | 16.3 | 27.4 | 19.0 |
+| added by the phase buffers | 21.0 | 24.5 | 45.2 | 31.8 | 39.4 |
+| added by the drivers | 3.2 | 2.9 | 2.2 | 2.5 | 3.9 |
+| at the core's inputs | 21.9 | 26.0 | 49.6 | 31.8 | 31.4 |
+
+The free-running spread is 0.45% one sigma. Most of the buffers' share is an offset at their
+input, which moves a phase's rising edge one way and its falling edge the other. It shows in both
+the skew and the duty columns, but it leaves the phase's centre in place, and the loop takes it
+out with the duty. What the loops leave is the spread of the centres (rising edge plus half the
+duty error, against A's): 6.3 ps one sigma for B and 7.1 ps for C over the same eight seeds, near
+the plan's 5.7 ps for each edge. The buffers' own spread is still about ten times the plan's
+3 ps, and the buffer note puts it in the slicer's minimum-length mirrors.
+
 
 
 ### What was tried on the way
