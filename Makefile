@@ -76,11 +76,11 @@ modes: $(VIEWS)
 test: $(PYTHON_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-centring: $(VIEWS)
+centring: $(PYTHON_STAMP)
 	$(PYTHON) benches/centring.py
 
 CROSSINGS := slow_cold_low fast_hot_low slow_hot_high fast_cold_low
-centring-crossings: $(VIEWS)
+centring-crossings: $(PYTHON_STAMP)
 	$(PYTHON) benches/centring.py --config benches/crossings.toml --corners $(CROSSINGS) \
 	    --output benches/vctrl_crossings.spice --work build/centring-crossings
 
@@ -94,7 +94,9 @@ crossings: $(VIEWS)
 	status=$$?; cat build/crossings/*.log | grep -v "^Not a sign-off"; exit $$status
 
 # the committed centring values must equal a fresh run of the generator
-centring-check: $(VIEWS)
+# CI runs this beside the build, after installing the Python packages, so it builds nothing
+# itself: the centring bench simulates no core
+centring-check:
 	$(PYTHON) benches/centring.py --output build/centring/vctrl.spice
 	diff -u benches/vctrl.spice build/centring/vctrl.spice
 

@@ -16,7 +16,7 @@ xdrvb phb force1 force_en b vddd vss sultrio_driver
 xdrvc phc force0 force_en c vddd vss sultrio_driver
 
 * duty loops: each holds its phase's high time at the core's input to the shared reference,
-* and runs only while the phases are valid (ring enabled, not forced, four edges of a counted)
+* and runs only while the phases are valid (ring enabled, not forced, sixteen edges of a counted)
 xref ref mid vddd vss sultrio_duty_ref
 xvalid a ring_en force_en valid vddd vss sultrio_valid
 xloopa a valid ref mid vbn trim_a vddd vss sultrio_duty_loop

@@ -219,7 +219,7 @@ stays powered.
        of the first nanoseconds after EN, rails, and starts the burst with a
        large 2fi spur. A filter that tracks while held is just as wrong.
      - fails the spur rows after every mode change
-     - sultrio_valid releases the loops twelve rising edges of a after
+     - sultrio_valid releases the loops sixteen rising edges of a after
        ring_en rises with force_en low, and resets at once on ring_en low or
        force_en high. A held loop opens its filter's input gate and parks its
        integrator's input stage, so integrator and filter node both keep
@@ -227,7 +227,9 @@ stays powered.
      - each tx run prints the release time and each loop's step, overshoot,
        settling and state; ``make modes`` prints each integrator's state
        before and after every mode change and the spurs after each restart
-       (mode-change note)
+       (mode-change note, run on the loops' first cells). It found that
+       valid stays high while REFCLK is stopped, and the loops wind up;
+       refclk_stop_windup stands in the pending list for it
    * - 14
      - After an EN rise, TEST exit or wake the drivers pass 1 1 1 for about
        12 ns, and nothing keeps them in one branch until the phases run.
@@ -253,7 +255,7 @@ stays powered.
        push CI past 30 minutes, and slow loops would need tx runs far longer
        than 300 ns.
      - blocks CI
-     - The tx bench runs 300 ns, the loops are released about 50 ns in, and
+     - The tx bench runs 300 ns, the loops are released about 62 ns in, and
        the spurs are read over the last 24 input cycles. Each loop's overshoot
        after release stands in for a step response, judged at every corner.
      - loop_overshoot and loop_overshoot_refclk_duty rows; CI time in the

@@ -60,9 +60,9 @@ each row's source and the figures behind them.
 | Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
 | Replica-bias phase margin (deg) | at least 45 | 80.2 | 75.7 | 71.0 | 82.1 |
 | Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 147.6 | 0 |
-| Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | 8 | 8 | 10 |
+| Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | **0, missed** | 8 | 10 |
 | Model output power against the transistors (dB) | at most 0.5, at tt | 0.009 | | | |
-| EVM of 1 MS/s BPSK on the model (%, stretch) | at most 3, at tt | 0.29 | | | |
+| EVM of 1 MS/s BPSK on the model (%, stretch) | at most 3, at tt | not measured | | | |
 | Driver edge into the core (ps) | at most 100, at tt (project row) | 77.5 | | | |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | Sequencer routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 4.557, 0.124 | | | |
@@ -82,6 +82,7 @@ signoff/pending holds these rows, and CI prints it:
 
 | Row | Reason |
 |---|---|
+| lock_range | 0% at ss_hot against 6%: in the CI run at 3f6de2f the ring no longer locked 6% above 305 MHz at ss_hot, after its second pairs began to switch on their inputs. Met at the other corners. Found in the last run of the change and not mended. |
 | loop_overshoot | 116% at ss_hot against 20%. The sixteenth edge of A releases the duty loops before the ring has locked at ss_hot, and one loop first follows the ring's start. At tt, ss_cold and ff_cold the loops overshoot 10 to 15%. |
 | loop_overshoot_refclk_duty | the same with REFCLK at 55% duty: 20.1% at tt, 34.3% at ss_hot and 27.4% at ff_cold. |
 | enable_first_rise | a listed miss of the mode-change runs (design note "Mode changes"). At the first EN rise after power-up the stopped ring's phase buffers hold a static state until the ring's first edge, and the drivers pass it for about 12 ns at tt. Nothing shoots through. Holding the drivers forced until phases valid belongs to the sleep work. |
@@ -140,9 +141,11 @@ eight fixed-seed mismatch samples for the spur rows, and holds each figure to
 the specification's limits in signoff/sultrio.limits.toml. signoff/sultrio_core.toml
 checks the drawn core alone: DRC in KLayout and Magic, LVS, and its output
 power at three corners, against signoff/sultrio_core.limits.toml. Only a last line of
-SIGNOFF PASS is signed off. Today the transmitter's run ends in SIGNOFF OPEN,
-because the two rows of the duty loops' overshoot fail and stand on the list in
-signoff/pending. Every part of the specification is built.
+SIGNOFF PASS is signed off. The transmitter's CI run at 3f6de2f ended in SIGNOFF FAIL, because lock_range
+missed at ss_hot and was not yet on the list in signoff/pending; it is listed
+now, beside the two rows of the duty loops' overshoot. The same CI run's
+centring check failed because it built the core's views beside the build; the
+Makefile no longer lets it. Neither fix has had a CI run. Every part of the specification is built.
 
 ## Contents
 

@@ -92,14 +92,14 @@ because most of their blocks are schematics.
 | bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.2 | 75.7 | 71.0 | 82.1 | schematic |
 | startup, after a 1 us supply ramp (ns) | at most 1000 | 0 | 0 | 147.6 | 0 | schematic |
 | model, output power of the model against the transistors (dB) | at most 0.5, tt | 0.009 | | | | model against extracted |
-| evm, 1 MS/s BPSK (%, stretch) | at most 3, tt | 0.29 | | | | model |
+| evm, 1 MS/s BPSK (%, stretch) | at most 3, tt | not measured | | | | model |
 | seq_bench, failed checks | 0 | 0 | | | | RTL |
 | seq_reset, unknown outputs after reset | 0 | 0 | | | | RTL |
 | flow_route, routing violations | 0 | 0 | | | | flow |
 | flow_setup, worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 4.557 | | | | flow |
 | flow_hold, worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.124 | | | | flow |
 | sense_branch, test states with another branch on (project row) | 0 | 0 | 0 | 0 | 0 | extracted, with the sequencer's gates |
-| lock_range, each side of 305 MHz (%, project row) | at least 6 | 10 | 8 | 8 | 10 | schematic |
+| lock_range, each side of 305 MHz (%, project row) | at least 6 | 10 | **0, missed** | 8 | 10 | schematic |
 | spur_fi_nominal, no mismatch (dBc, project row) | at most -30 | -43.91 | -35.04 | -38.15 | -44.43 | extracted |
 | spur_fi_refclk_duty, REFCLK at 45% and 55% duty, 200 ps edges, worse of the two (dBc, project row) | at most -30 | -43.28 | -35.07 | -36.70 | -44.29 | extracted |
 | spur_2fi_nominal, no mismatch (dBc, project row) | at most -30 | -68.06 | -46.55 | -38.79 | -55.72 | extracted |
@@ -444,6 +444,12 @@ note "Mode changes"); the transmitter as committed was not run through it.
   after the loops have settled, and every spur row is met.
 - While REFCLK is stopped the duty loops keep running and wind up (Mode
   changes above).
+- At ss_hot the ring no longer locks 6% above 305 MHz (lock_range 0% there, 10%
+  below; 10, 8 and 10% at tt, ss_cold and ff_cold), since the second pairs of
+  stages 2 and 3 switch on their inputs. It was met before that change.
+- The EVM record was not measured in the CI run at 3f6de2f: its lock run steps
+  the injection phase while the duty loops still settle, and the carrier moved
+  2.04 deg in the 10 ns before the step, which the bench refuses as unlocked.
 - With EN low the output stage draws 1.4 uA, but the macro draws about 1.1 mA
   at tt, because the replica bias, the phase buffers' bias and the input
   buffer stay on so that the ring restarts at once.

@@ -4,7 +4,7 @@ Each phase at the core's input gets a loop that low-passes it, compares the resu
 reference shared by the three loops, and integrates the difference into the trim input of that
 phase's buffer. A phase whose high time is too long lifts its filtered level above ref and drives
 trim up, which shortens the high time. The loops run only while `valid` is high, and
-sultrio_valid raises it twelve clock edges after the ring is enabled and released.
+sultrio_valid raises it sixteen clock edges after the ring is enabled and released.
 
 ## How it works
 
