@@ -383,6 +383,12 @@ bench, development tree, `--samples 0`, with the differential-crossing phase buf
 | ss_cold | -4.4 / 23.4 | 14.5 / 19.5 / -17.7 | 1.05 | 2.93 |
 | ff_cold | -9.8 / 5.7 | 4.5 / 11.6 / -7.4 | 0.39 | 1.60 |
 
+The change cost lock range at ss_hot. In the CI run at commit 3f6de2f the ring locked 10% below
+305 MHz there but not 6% above it (lock_range_pct 0), while tt, ss_cold and ff_cold gave 10, 8
+and 10%. With every stage steering its second pair's current, the injection pair's share of
+stage 1's steered current is smaller than when the other stages' pairs sat idle. It was found in
+the last run of the change and is listed in the pending list, not mended.
+
 What remains has one sign at every corner (B early, C late). B's nodes carry no second pair's
 gates (stage 1's injection pair is driven by the input buffer), while A's and C's carry one each,
 about 11 fF a side against roughly 150 fF. A dummy gate load on bn and bp is the next step; it was

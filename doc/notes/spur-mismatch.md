@@ -192,9 +192,11 @@ REFCLK at 55% duty with 200 ps edges over the sign-off seeds (`make spurs-duty`,
 
 | Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| spur_fi (dBc) | -35.66 | -37.96 | -33.30 | -37.58 | -33.39 | @@D6F@@ | @@D7F@@ | @@D8F@@ |
-| spur_2fi (dBc) | -41.05 | -44.98 | -48.47 | -43.56 | -38.56 | @@D6S@@ | @@D7S@@ | @@D8S@@ |
-| least loop headroom (mV) | 239 | 309 | 298 | 280 | 163 | @@D6H@@ | @@D7H@@ | @@D8H@@ |
+| spur_fi (dBc) | -35.66 | -37.96 | -33.30 | -37.58 | -33.39 | -37.05 | -36.71 | -35.89 |
+| spur_2fi (dBc) | -41.05 | -44.98 | -48.47 | -43.56 | -38.56 | -37.02 | -36.49 | -37.10 |
+| least loop headroom (mV) | 239 | 309 | 298 | 280 | 163 | 238 | 266 | 188 |
+
+Worst of the eight at 55%: fi -33.30 dBc, 2fi -36.49 dBc, and the least headroom 163 mV.
 
 Another draw, seed 11 (`signoff sim signoff/sultrio.toml tx --corner tt --samples 8 --seed 11
 --at duty=0.5 --at tedge=100p`, the first samples of the 32-sample draw that the plan asks for):
@@ -242,7 +244,9 @@ the plan's 5.7 ps for each edge. The buffers' own spread is still about ten time
 
 ## Where this leaves the spur rows
 
-Attempt 4 meets both rows, and both come off the pending list. The 2fi spur now follows only what
+Attempt 4 meets both rows, and both come off the pending list. It cost a met row: in the CI run at
+3f6de2f the ring no longer locked 6% above 305 MHz at ss_hot (lock_range 0% there), after its
+second pairs began to switch. That row now stands in the pending list. The 2fi spur now follows only what
 the loops leave, and fi the centres of the three phases, which the loops do not move. The worst
 fi of the eight sign-off seeds, -33.01 dBc, sits at the aim of -33 dBc, so the next gain is in
 the centres: B's nodes carry no second pair's gates while A's and C's do (ring note), and the
