@@ -94,9 +94,9 @@ crossings: $(VIEWS)
 	status=$$?; cat build/crossings/*.log | grep -v "^Not a sign-off"; exit $$status
 
 # the committed centring values must equal a fresh run of the generator
-# CI runs this beside the build, after installing the Python packages, so it builds nothing
-# itself: the centring bench simulates no core
-centring-check:
+# CI runs this beside the build, after installing the Python packages and compiling the model,
+# so it builds no more than the model itself: the centring bench simulates no core
+centring-check: $(OSDI)
 	$(PYTHON) benches/centring.py --output build/centring/vctrl.spice
 	diff -u benches/vctrl.spice build/centring/vctrl.spice
 
