@@ -144,8 +144,9 @@ power at three corners, against signoff/sultrio_core.limits.toml. Only a last li
 SIGNOFF PASS is signed off. The transmitter's CI run at 3f6de2f ended in SIGNOFF FAIL, because lock_range
 missed at ss_hot and was not yet on the list in signoff/pending; it is listed
 now, beside the two rows of the duty loops' overshoot. The same CI run's
-centring check failed because it built the core's views beside the build; the
-Makefile no longer lets it. Neither fix has had a CI run. Every part of the specification is built.
+centring check failed because it built the core's views beside the build. It
+now needs only the compiled model, which .ci/run builds before starting it.
+Neither fix has had a full CI run. Every part of the specification is built.
 
 ## Contents
 
