@@ -15,8 +15,8 @@ vvc vc 0 {vctrl}
 
 * The largest step is 20 ps: against 10 ps it moved pout by 0.01 dB and the spurs by 0.5 dB
 * at most (design note "Time step of the whole-chain benches").
-* 300 ns, the plan's limit for one whole-chain run: the duty loops are released about 21 ns in and
-* settle within about 110 ns at tt; the spurs are read over the last 24 input cycles.
+* 300 ns, the plan's limit for one whole-chain run: the duty loops are released about 62 ns in and
+* are still moving at 300 ns; the spurs are read over the last 24 input cycles.
 .save v(load) i(vpa) i(vdd) i(vda) v(xtx.a) v(xtx.b) v(xtx.c) v(xtx.valid) v(xtx.trim_a) v(xtx.trim_b) v(xtx.trim_c) v(xtx.mid)
 .tran 20p 300n
 

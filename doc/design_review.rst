@@ -260,3 +260,23 @@ stays powered.
        after release stands in for a step response, judged at every corner.
      - loop_overshoot and loop_overshoot_refclk_duty rows; CI time in the
        closing note of the issue
+
+Found in use
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 14 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The datasheet read the loops' trims at 300 ns as settled, start-up as
+       if the loops' references followed the ring, and VCTRL as one setting
+       per corner.
+     - misleads the user
+     - the datasheet says what holds
+     - datasheet

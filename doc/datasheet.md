@@ -34,7 +34,7 @@ transmit mode and steps the stage through its six branch states in test mode.
 | Pin | Direction | Use |
 |---|---|---|
 | REFCLK | in | 305 MHz CMOS clock, 0 to VDD, 45 to 55% duty, edges up to 200 ps |
-| VCTRL | in | ring control voltage, set for each corner to centre the free-running ring on 305 MHz (table below) |
+| VCTRL | in | ring control voltage; it must keep the free-running ring on 305 MHz at the die's present temperature and supply, so it is set again as they move (centred values in the table below) |
 | RFOUT | out | after the L-match, DC at about VDD/2; AC-couple the 50 ohm load |
 | EN | in | transmit enable; low stops the ring and holds the output low |
 | TEST, TCK, RST_N | in | test mode request, tester clock up to 50 MHz, reset of the test sequence |
@@ -64,6 +64,14 @@ signoff at each corner. Each puts the ring's free-running frequency on 305 MHz
 with stage 1's injection pair switching on that stage's own inputs, as the
 other stages' second pairs do, which is how a locked clock looks to the ring. At ss_cold the ring reaches at
 least 350 MHz within the search range of 0.6 to 1.0 V.
+
+The centred value moves with temperature and supply, and a value left from another temperature can
+put the free-running ring outside its lock range, so one setting per part is not enough: the
+application must keep the free-running ring on 305 MHz at the die's present temperature and
+supply, and set VCTRL again as they move. Every
+spur figure below is for the centred values in the table, and the fi spur rises steeply as
+VCTRL moves off them, since an off-centre ring shifts the phases' centres against the
+injection.
 
 ## Performance
 
@@ -106,9 +114,9 @@ because most of their blocks are schematics.
 | spur_2fi_refclk_duty, as above (dBc, project row) | at most -30 | -48.83 | -44.32 | -32.03 | -42.21 | extracted |
 | loop_overshoot, duty loops after release (%, project row) | at most 20 | 9.8 | **116, missed** | 11.6 | 14.5 | extracted |
 | loop_overshoot_refclk_duty, worse of 45% and 55% (%, project row) | at most 20 | **20.1, missed** | **34.3, missed** | 11.7 | **27.4, missed** | extracted |
-| loop_headroom, least of the three loops (mV, project row) | above 0 | 323 | 301 | 176 | 450 | extracted |
-| loop_headroom_refclk_duty, worse of 45% and 55% (mV, project row) | above 0 | 289 | 273 | 146 | 440 | extracted |
-| loop_headroom_samples, worst of 8 mismatch samples (mV, project row) | above 0, tt | 199 | | | | extracted |
+| loop_headroom, least of the three loops at the end of the 300 ns run (mV, project row) | above 0 | 323 | 301 | 176 | 450 | extracted |
+| loop_headroom_refclk_duty, worse of 45% and 55%, at the end of the 300 ns run (mV, project row) | above 0 | 289 | 273 | 146 | 440 | extracted |
+| loop_headroom_samples, worst of 8 mismatch samples, at the end of the 300 ns run (mV, project row) | above 0, tt | 199 | | | | extracted |
 | driver_edge, slower driver edge into the core (ps, project row) | at most 100, tt | 71.65 | | | | schematic driver into extracted |
 | core_pout, drawn core alone (dBm, `signoff run signoff/sultrio_core.toml`) | at least 10 | 12.36 | 10.57 | | 13.98 | extracted, core only |
 
@@ -157,7 +165,12 @@ reading by tens of kHz; the carrier's phase itself moves by at most 0.41 deg
 over that window (Duty loops). After injection starts the carrier phase is within 2.34 deg of its
 final value from 100 ns on in all 24 runs (300 and 310 MHz, three start
 phases, four corners; 0.22 deg at tt), where it was within 0.033 deg before
-the duty loops, which settle over that time.
+the duty loops, which are still moving over that time.
+
+These start-up figures hold for the ring, its bias and the phase buffers. The duty loops' shared
+reference and mid level settle far more slowly than the ring after a fast supply ramp, over
+microseconds, and until they do the loops leave larger high-time errors on the phases, so the
+2fi spur soon after power-up is higher than the figures in the Performance table.
 
 With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -33.01 dBc
 and the 2fi spur -36.32 dBc, against -30 dBc in the specification (design
@@ -388,7 +401,8 @@ stays powered. No setting is made per part or kept across power cycles, which is
 rows are read as untrimmed.
 
 The tx bench releases the loops about 62 ns into its 300 ns run and reads the spurs over its last
-24 input cycles. Figures with no mismatch (`signoff sim signoff/sultrio.toml tx -j 8` on the
+24 input cycles. The loops are still moving at the end of that run: the trims and the headroom
+below are their values at 300 ns, not settled values. Figures with no mismatch (`signoff sim signoff/sultrio.toml tx -j 8` on the
 circuits of commit 3f6de2f, the same runs as CI's tx rows):
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
@@ -398,7 +412,6 @@ circuits of commit 3f6de2f, the same runs as CI's tx rows):
 | least headroom to the integrator's rails (mV) | 323 | 301 | 176 | 450 |
 | the same with REFCLK at 55% (mV) | 289 | 273 | 146 | 440 |
 | largest overshoot of a trim after release (%) | 9.8 | **116** | 11.6 | 14.5 |
-| last trim to settle within 4 mV (ns after release) | 236 | 236 | 236 | 164 |
 | carrier phase movement over the last 24 input cycles (deg) | 0.10 | 0.03 | 0.34 | 0.23 |
 
 The trim moves a phase's high time by 0.5 to 0.6 ps per mV. Over the eight mismatch samples at tt
@@ -408,8 +421,8 @@ after the release at ss_hot and 29 deg at ss_cold), and the loop that starts 82 
 follows the ring's start. The rows loop_overshoot and loop_overshoot_refclk_duty stand in the
 pending list for it, and a release that waits for lock belongs to the sleep work.
 
-Once the loops have settled they hold the carrier phase: it moves by at most 0.41 deg over the
-last 24 input cycles of any tx run, at either duty. The EVM record takes the ring's phase
+While the loops move they leave the carrier phase nearly still: it moves by at most 0.41 deg over
+the last 24 input cycles of any tx run, at either duty. The EVM record takes the ring's phase
 response from a transistor lock run of sultrio_tx, so the loops are in it; the lock run steps
 the injection phase at 80 ns, 40 ns after the clock starts and about 18 ns after the release at
 tt, while the loops still settle.
@@ -439,9 +452,13 @@ note "Mode changes"); the transmitter as committed was not run through it.
 
 - The duty loops are released at the sixteenth edge of A, before the ring has
   locked at ss_hot and ss_cold, so at ss_hot one loop first follows the ring's
-  start and overshoots its settled trim by 116% of its step (rows
+  start and overshoots its trim at the end of the run by 116% of its step (rows
   loop_overshoot and loop_overshoot_refclk_duty, pending). The spurs are read
-  after the loops have settled, and every spur row is met.
+  over the last 24 input cycles of the 300 ns run, while the loops still move,
+  and every spur row is met there.
+- The duty loops are not settled at the end of the tx bench's 300 ns run, and
+  the headroom rows are read there. At ss_cold the trims go on moving after
+  that and reach the integrator's upper rail.
 - While REFCLK is stopped the duty loops keep running and wind up (Mode
   changes above).
 - At ss_hot the ring no longer locks 6% above 305 MHz (lock_range 0% there, 10%
