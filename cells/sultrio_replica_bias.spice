@@ -2,9 +2,13 @@
 .subckt sultrio_replica_bias vctrl en vbp vbp_sense vbn tail_source vdda vss
 
 * vctrl is the gate of every tail, so no mirror stands between the pin and the tail current
-* and the tails see no switch. vbn copies it for the phase buffers through an always-on gate.
-XM1 vbn vdda vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 vbn vss vctrl vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* and the tails see no switch. vbn copies it for the phase buffers and duty loops through a
+* resistor that carries no DC, so vbn equals vctrl. With their bias gates it makes a low-pass of
+* 3 to 4 ns at ss_cold: vbn follows vctrl back well within the lock time after en starts the
+* ring, and the ring's and buffers' edges stay out of each other's bias (a direct tie moved B
+* by 5 ps and fi by 5 dB at ss_cold). A poly resistor moves only with the passives' corners, where a
+* transmission gate near threshold at ss_cold took 30 ns (design note "Bias after EN").
+XR1 vbn vctrl vss sky130_fd_pr__res_high_po_0p35 l=1  $ 2.1 kohm at tt
 
 * enable
 * One switch returns the ring's tails, so en low stops the ring. The replica and amplifier

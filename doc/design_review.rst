@@ -280,3 +280,10 @@ Found in use
      - misleads the user
      - the datasheet says what holds
      - datasheet
+   * - 18
+     - When EN starts a burst with REFCLK running, the buffers' bias recovered
+       through a transmission gate near threshold, and lock missed 10 deg at
+       ss_cold.
+     - misses the lock row
+     - a poly resistor joins vbn to VCTRL
+     - lock_en row

@@ -2,7 +2,9 @@
 
 Only the output stage is drawn. The other blocks are sized from their devices: a
 transistor takes nf fingers of (l + GATE_PITCH_ADD) by (w/nf + WIDTH_ADD), a MIM
-capacitor its plate plus MIM_EDGE on each side. The transistor footprints of the
+capacitor its plate plus MIM_EDGE on each side, and a poly resistor its body plus MIM_EDGE on
+each side and RES_HEAD of contact head at each end. MIM capacitors and resistors are the
+passives, taken at their own footprint. The transistor footprints of the
 undrawn blocks are scaled by the ratio of the drawn core's area to its own
 transistor footprint, so the estimate carries the core's density, which small
 analog blocks with their guard rings seldom reach.
@@ -17,8 +19,11 @@ from .netlist import logical_lines
 GATE_PITCH_ADD = 0.5
 WIDTH_ADD = 0.6
 MIM_EDGE = 1.0
+RES_HEAD = 1.5
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+# the width is in the model's name: res_high_po_0p35 is 0.35 um wide
+RES = re.compile(r"sky130_fd_pr__res_x?high_po_(\d+)p(\d+)")
 
 
 def _value(words, name, where):
@@ -32,7 +37,7 @@ def _value(words, name, where):
 
 
 def parse(text):
-    """Subcircuits as {name: {"mos": um2, "mim": um2, "children": [name, ...]}}."""
+    """Subcircuits as {name: {"mos": um2, "passive": um2, "children": [name, ...]}}."""
     cells, current = {}, None
     for number, line in logical_lines(text):
         words = line.split("$")[0].split()
@@ -40,7 +45,7 @@ def parse(text):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            current = cells.setdefault(words[1], {"mos": 0.0, "mim": 0.0, "children": []})
+            current = cells.setdefault(words[1], {"mos": 0.0, "passive": 0.0, "children": []})
         elif head == ".ends":
             current = None
         elif current is not None and head.startswith("x"):
@@ -55,7 +60,11 @@ def parse(text):
                 current["mos"] += nf * (l + GATE_PITCH_ADD) * (w / nf + WIDTH_ADD)
             elif model == MIM:
                 w, l = _value(words, "w", where), _value(words, "l", where)
-                current["mim"] += (w + 2 * MIM_EDGE) * (l + 2 * MIM_EDGE)
+                current["passive"] += (w + 2 * MIM_EDGE) * (l + 2 * MIM_EDGE)
+            elif RES.fullmatch(model):
+                whole, fraction = RES.fullmatch(model).groups()
+                w, l = float(f"{whole}.{fraction}"), _value(words, "l", where)
+                current["passive"] += (w + 2 * MIM_EDGE) * (l + 2 * RES_HEAD)
             else:
                 current["children"].append(model)
     if current is not None:
@@ -64,36 +73,36 @@ def parse(text):
 
 
 def totals(cells, name, seen=()):
-    """Transistor and MIM footprint of a subcircuit with everything below it."""
+    """Transistor and passive footprint of a subcircuit with everything below it."""
     if name not in cells:
         raise KeyError(f"subcircuit {name} not found")
     if name in seen:
         raise ValueError(f"subcircuit {name} contains itself")
-    mos, mim = cells[name]["mos"], cells[name]["mim"]
+    mos, passive = cells[name]["mos"], cells[name]["passive"]
     for child in cells[name]["children"]:
-        child_mos, child_mim = totals(cells, child, seen + (name,))
-        mos, mim = mos + child_mos, mim + child_mim
-    return mos, mim
+        child_mos, child_passive = totals(cells, child, seen + (name,))
+        mos, passive = mos + child_mos, passive + child_passive
+    return mos, passive
 
 
 def estimate(cells, top, drawn, drawn_area_um2):
     """Macro area: the drawn cell as drawn, the rest at the drawn cell's density."""
     if drawn_area_um2 <= 0:
         raise ValueError("the drawn area must be positive")
-    top_mos, top_mim = totals(cells, top)
-    drawn_mos, drawn_mim = totals(cells, drawn)
+    top_mos, top_passive = totals(cells, top)
+    drawn_mos, drawn_passive = totals(cells, drawn)
     if drawn_mos <= 0:
         raise ValueError(f"{drawn} has no transistors to take a density from")
     count = _instances(cells, top, drawn)
-    density = drawn_area_um2 / (drawn_mos + drawn_mim)
+    density = drawn_area_um2 / (drawn_mos + drawn_passive)
     rest_mos = top_mos - count * drawn_mos
-    rest_mim = top_mim - count * drawn_mim
+    rest_passive = top_passive - count * drawn_passive
     return {
         "density": density,
         "drawn_um2": count * drawn_area_um2,
         "transistors_um2": rest_mos * density,
-        "mim_um2": rest_mim,
-        "total_um2": count * drawn_area_um2 + rest_mos * density + rest_mim,
+        "passives_um2": rest_passive,
+        "total_um2": count * drawn_area_um2 + rest_mos * density + rest_passive,
     }
 
 
@@ -118,7 +127,7 @@ def main(argv=None):
     print(f"density = {result['density']:.3f}")
     print(f"drawn_um2 = {result['drawn_um2']:.0f}")
     print(f"undrawn_transistors_um2 = {result['transistors_um2']:.0f}")
-    print(f"undrawn_mim_um2 = {result['mim_um2']:.0f}")
+    print(f"undrawn_passives_um2 = {result['passives_um2']:.0f}")
     print(f"logic_um2 = {args.logic_area_um2:.0f}")
     print(f"macro_um2 = {result['total_um2'] + args.logic_area_um2:.0f}")
     return 0

@@ -24,7 +24,7 @@ def test_estimate_scales_rest_by_drawn_density():
     assert result["density"] == pytest.approx(10.0)
     assert result["drawn_um2"] == pytest.approx(72.8)
     assert result["transistors_um2"] == pytest.approx(52.0)
-    assert result["mim_um2"] == pytest.approx(200.0)
+    assert result["passives_um2"] == pytest.approx(200.0)
     assert result["total_um2"] == pytest.approx(324.8)
 
 
@@ -33,7 +33,15 @@ def test_estimate_counts_every_instance_of_drawn_cell():
     assert result["drawn_um2"] == pytest.approx(410.4)
     assert result["density"] == pytest.approx(2.0)
     assert result["transistors_um2"] == pytest.approx(14.56)
-    assert result["mim_um2"] == pytest.approx(0.0)
+    assert result["passives_um2"] == pytest.approx(0.0)
+
+
+def test_poly_resistor_is_a_passive():
+    # body 0.35 + 2 by 1 + 2 * 1.5 of contact heads
+    parsed = area.parse(".subckt r a b vss\nXR1 a b vss sky130_fd_pr__res_high_po_0p35 l=1\n.ends\n")
+    assert area.totals(parsed, "r") == pytest.approx((0.0, 9.4))
+    with pytest.raises(ValueError, match="no l="):
+        area.parse(".subckt r a b vss\nXR1 a b vss sky130_fd_pr__res_high_po_0p35\n.ends\n")
 
 
 def test_garbled_width_fails():

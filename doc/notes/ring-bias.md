@@ -7,8 +7,8 @@ loads. VCTRL is the gate of every tail in the ring (160/2 um NMOS, 16
 fingers), of the replica's tail copy and of the amplifier's bias device, so
 there is no mirror between the pin and the tail current. The reference term of
 the matching budget (0.15%) is zero in this design, and the pin needs no
-current. vbn, the bias output for the phase buffers, follows VCTRL through an
-always-on transmission gate.
+current. vbn, the bias output for the phase buffers and duty loops, follows VCTRL through a
+2.1 kohm poly resistor (design note "Bias after EN").
 
 Each stage is a Maneatis cell with full steering:
 
@@ -45,7 +45,7 @@ and `en` low stops it with every output at VDDA.
 | en | switches the ring's tail return |
 | vbp | amplifier output, gate of the ring's vbp loads |
 | vbp_sense | amplifier's inverting input, tied to vbp in the ring; the loop bench opens the loop here |
-| vbn | copy of vctrl for the phase buffers |
+| vbn | copy of vctrl for the phase buffers and duty loops, through a poly resistor |
 | tail_source | switched return of the ring's tails |
 
 The delay cell's tail gate port (vbn) takes vctrl inside the ring, and its
@@ -271,9 +271,10 @@ drift over the last 30 ns, and drifts 17 and 12 degrees at 10%.
 The ss_cold start-up time and lock error are much the same with attempt 3's
 ring (297.03 ns, and 1.264 degrees at 310 MHz and 0 degrees). In the
 start-up run, rerun with its nodes written out, the ring's period is settled
-by 988 ns, while vbn falls from 0.910 V at the end of the ramp to 0.884 V at
-1300 ns through the always-on transmission gate, whose devices both sit near
-threshold at ss_cold. The bench reads that drift as the start-up time.
+by 988 ns, while vbn fell from 0.910 V at the end of the ramp to 0.884 V at
+1300 ns through the transmission gate that then joined it to VCTRL, whose devices both sat
+near threshold at ss_cold. The bench read that drift as the start-up time. A poly resistor
+replaced the gate (design note "Bias after EN").
 
 ### Matching at tt
 
