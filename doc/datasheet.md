@@ -52,7 +52,7 @@ measured and decoupled on its own.
 
 | Corner | Process | VDD (V) | Temperature (C) | Passives | VCTRL (V) |
 |---|---|---|---|---|---|
-| tt | typical | 1.80 | 27 | typical | 0.7090 |
+| tt | typical | 1.80 | 27 | typical | 0.7089 |
 | ss_hot | slow | 1.62 | 85 | res and cap low | 0.7029 |
 | ss_cold | slow | 1.62 | -40 | res and cap high | 0.7867 |
 | ff_cold | fast | 1.98 | -40 | res and cap high | 0.6886 |

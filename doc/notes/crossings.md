@@ -13,10 +13,10 @@ its folder and stopped.
 
 | Crossing | Process | VDD (V) | Temperature (C) | Passives | VCTRL (V) |
 |---|---|---|---|---|---|
-| slow_cold_low | ss | 1.62 | -40 | res and cap low | 0.7627 |
-| fast_hot_low | ff | 1.62 | 85 | typical | 0.6529 |
-| slow_hot_high | ss | 1.62 | 85 | res and cap high | 0.7352 |
-| fast_cold_low | ff | 1.98 | -40 | res and cap low | 0.6784 |
+| slow_cold_low | ss | 1.62 | -40 | res and cap low | 0.7730 |
+| fast_hot_low | ff | 1.62 | 85 | typical | 0.6481 |
+| slow_hot_high | ss | 1.62 | 85 | res and cap high | 0.7195 |
+| fast_cold_low | ff | 1.98 | -40 | res and cap low | 0.6785 |
 
 The benches were bias_loop (replica bias), startup (ring, bias and phase
 buffers from a supply ramp), phases (input buffer, ring, phase buffers and
@@ -24,10 +24,10 @@ drivers), sense (core sense gates), tx (the whole chain) and lock_range.
 
 ## Results
 
-These runs are of the transmitter before its duty loops. The transmitter with the loops, the
-differential-crossing phase buffers and the ring's switched second pairs has not been run at the
-crossings: `make centring-crossings` was started on it and stopped unfinished, because the
-sign-off runs needed the machine.
+These runs are of the transmitter before its duty loops, centred then at 0.7627, 0.6529, 0.7352
+and 0.6784 V. The VCTRL values in the table above are a full `make centring-crossings` run on the
+present transmitter (commit after 5366a67, with vbn's poly resistor). `make crossings` has not
+been run on it.
 
 
 | Figure | slow_cold_low | fast_hot_low | slow_hot_high | fast_cold_low |
