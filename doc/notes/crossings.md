@@ -26,7 +26,7 @@ drivers), sense (core sense gates), tx (the whole chain) and lock_range.
 
 These runs are of the transmitter before its duty loops, centred then at 0.7627, 0.6529, 0.7352
 and 0.6784 V. The VCTRL values in the table above are a full `make centring-crossings` run on the
-present transmitter (commit after 5366a67, with vbn's poly resistor). `make crossings` has not
+present transmitter, with vbn's poly resistor. `make crossings` has not
 been run on it.
 
 
