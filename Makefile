@@ -4,7 +4,7 @@ CONFIG := signoff/sultrio.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-BENCHES := tx sense bias_loop startup lock_range duty_loop valid
+BENCHES := tx sense bias_loop startup lock_range lock_en duty_loop valid
 
 .PHONY: all test signoff centring centring-crossings centring-check $(BENCHES) phases spurs-duty power crossings lock lock-plots plots clean layout fold core layout-plot modes seq seq-netlist flow build core-views model model-bench evm python
 

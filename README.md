@@ -32,7 +32,7 @@ Circuits and Systems II, 2023), Sections II and III.
 ## Results
 
 All figures come from the `signoff run` of each configuration that
-`bash .ci/run` made at commit 3f6de2f in a clean clone. The output stage is
+`bash .ci/run` made at commit 91088f5 in a clean clone. The output stage is
 simulated from its drawn layout (extracted, capacitance only, fingers folded
 back), and the rest of the chain from its transistor schematic with junction
 areas and estimated wire loads. signoff labels these rows "on the schematic"
@@ -41,29 +41,30 @@ each row's source and the figures behind them.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Output power at 915 MHz (dBm) | at least 10 | 12.39 | 10.45 | 11.34 | 13.98 |
-| System efficiency (%) | at least 18 | 23.0 | 19.5 | 23.7 | 26.4 |
+| Output power at 915 MHz (dBm) | at least 10 | 12.39 | 10.46 | 11.35 | 13.99 |
+| System efficiency (%) | at least 18 | 23.0 | 19.5 | 23.8 | 26.4 |
 | Supply power (mW) | at most 120, at tt | 75.4 | | | |
-| Output carrier (MHz) | 914 to 916 | 914.944 | 914.971 | 914.978 | 915.052 |
-| fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -33.01 | | | |
-| 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -36.32 | | | |
-| fi, 2fi spur at most -40 dBc (stretch) | at tt | -33.01, -36.32, missed | | | |
-| fi spur, no mismatch (dBc) | at most -30 (project row) | -43.91 | -35.04 | -38.15 | -44.43 |
-| fi spur, REFCLK at 45% and 55% duty, 200 ps edges (dBc) | at most -30 (project row) | -43.28 | -35.07 | -36.70 | -44.29 |
-| 2fi spur, no mismatch (dBc) | at most -30 (project row) | -68.06 | -46.55 | -38.79 | -55.72 |
-| 2fi spur, REFCLK at 45% and 55% duty, 200 ps edges (dBc) | at most -30 (project row) | -48.83 | -44.32 | -32.03 | -42.21 |
-| Duty loops' overshoot after release, 50% / worst of 45 and 55% (%) | at most 20 (project row) | 9.8 / 20.1 | **116 / 34.3** | 11.6 / 11.7 | 14.5 / 27.4 |
-| Duty loops' least headroom, 50% / worst of 45 and 55% (mV) | above 0 (project row) | 323 / 289 | 301 / 273 | 176 / 146 | 450 / 440 |
-| Duty loops' least headroom over the 8 mismatch samples (mV) | above 0 (project row) | 199 | | | |
-| Output phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.224 | 0.052 | 2.338 | 0.381 |
+| Output carrier (MHz) | 914 to 916 | 914.945 | 914.972 | 914.962 | 915.061 |
+| fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -32.97 | | | |
+| 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -36.34 | | | |
+| fi, 2fi spur at most -40 dBc (stretch) | at tt | -32.97, -36.34, missed | | | |
+| fi spur, no mismatch (dBc) | at most -30 (project row) | -44.55 | -35.04 | -38.44 | -44.28 |
+| fi spur, REFCLK at 45% and 55% duty, 200 ps edges (dBc) | at most -30 (project row) | -44.11 | -35.08 | -36.75 | -43.92 |
+| 2fi spur, no mismatch (dBc) | at most -30 (project row) | -73.84 | -46.62 | -38.72 | -54.32 |
+| 2fi spur, REFCLK at 45% and 55% duty, 200 ps edges (dBc) | at most -30 (project row) | -48.33 | -44.66 | -32.12 | -41.72 |
+| Duty loops' overshoot after release, 50% / worst of 45 and 55% (%) | at most 20 (project row) | 9.6 / **21.5** | **115.9 / 33.1** | 11.6 / 12.0 | 16.1 / **28.4** |
+| Duty loops' least headroom at the end of the 300 ns run, 50% / worst of 45 and 55% (mV) | above 0 (project row) | 324 / 291 | 301 / 273 | 167 / 137 | 451 / 440 |
+| Duty loops' least headroom over the 8 mismatch samples, same time (mV) | above 0 (project row) | 201 | | | |
+| Output phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.1725 | 0.05148 | 0.112 | 0.3882 |
+| The same when EN starts the ring with REFCLK running, worst of 300 and 310 MHz (deg) | at most 10 (project row) | 0.5432 | 1.64 | 0.7533 | 0.6422 |
 | On-resistance through the sense path against direct (%) | at most 10 | 0.33 | 0.29 | 0.29 | 0.41 |
 | Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
-| Replica-bias phase margin (deg) | at least 45 | 80.2 | 75.7 | 71.0 | 82.1 |
-| Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 147.6 | 0 |
-| Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | **0, missed** | 8 | 10 |
+| Replica-bias phase margin (deg) | at least 45 | 80.2 | 75.7 | 70.9 | 82.1 |
+| Start-up after the supply ramp (ns) | at most 1000 | 0 | 0 | 0 | 0 |
+| Lock range, tested 6, 8, 10% each side (%) | at least 6 (project row) | 10 | **0, missed** | 10 | 10 |
 | Model output power against the transistors (dB) | at most 0.5, at tt | 0.009 | | | |
 | EVM of 1 MS/s BPSK on the model (%, stretch) | at most 3, at tt | not measured | | | |
-| Driver edge into the core (ps) | at most 100, at tt (project row) | 77.5 | | | |
+| Driver edge into the core (ps) | at most 100, at tt (project row) | 71.65 | | | |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | Sequencer routing violations, setup and hold slack (ns) | 0, at least 0 | 0, 4.557, 0.124 | | | |
 
@@ -82,9 +83,9 @@ signoff/pending holds these rows, and CI prints it:
 
 | Row | Reason |
 |---|---|
-| lock_range | 0% at ss_hot against 6%: in the CI run at 3f6de2f the ring no longer locked 6% above 305 MHz at ss_hot, after its second pairs began to switch on their inputs. Met at the other corners. Found in the last run of the change and not mended. |
-| loop_overshoot | 116% at ss_hot against 20%. The sixteenth edge of A releases the duty loops before the ring has locked at ss_hot, and one loop first follows the ring's start. At tt, ss_cold and ff_cold the loops overshoot 10 to 15%. |
-| loop_overshoot_refclk_duty | the same with REFCLK at 55% duty: 20.1% at tt, 34.3% at ss_hot and 27.4% at ff_cold. |
+| lock_range | 0% at ss_hot against 6%: the ring does not lock 6% above 305 MHz at ss_hot since its second pairs began to switch on their inputs (CI runs at 3f6de2f and 91088f5). Met at the other corners. Not mended. |
+| loop_overshoot | 115.9% at ss_hot against 20%. The sixteenth edge of A releases the duty loops before the ring has locked at ss_hot, and one loop first follows the ring's start. At tt, ss_cold and ff_cold the loops overshoot 10 to 16%. |
+| loop_overshoot_refclk_duty | the same with REFCLK at 55% duty: 21.5% at tt, 33.1% at ss_hot and 28.4% at ff_cold. |
 | enable_first_rise | a listed miss of the mode-change runs (design note "Mode changes"). At the first EN rise after power-up the stopped ring's phase buffers hold a static state until the ring's first edge, and the drivers pass it for about 12 ns at tt. Nothing shoots through. Holding the drivers forced until phases valid belongs to the sleep work. |
 | refclk_stop_windup | a listed miss of the mode-change runs. Phases valid stays high while REFCLK is stopped, so the duty loops wind up on the free-running ring, and 100 ns after REFCLK returns 2fi is -18.3 dBc at tt (run on the loops' first cells). |
 
@@ -117,7 +118,7 @@ Other targets, each at `CORNER=tt` unless another is given:
 | Target | What it does |
 |---|---|
 | `make lock FIN=310e6 PHASE=240` | one point of the lock sweep |
-| `make sense`, `make bias_loop`, `make startup`, `make lock_range`, `make duty_loop`, `make valid` | one bench; `SAMPLES=8` adds the mismatch samples |
+| `make sense`, `make bias_loop`, `make startup`, `make lock_range`, `make lock_en`, `make duty_loop`, `make valid` | one bench; `SAMPLES=8` adds the mismatch samples |
 | `make phases` | ring, phase buffers and drivers over the eight mismatch seeds at tt: each part's skew and duty and the free-running spread |
 | `make spurs-duty` | the tx bench's eight mismatch samples at tt with REFCLK at 55% duty and 200 ps edges, outside CI (spur note) |
 | `make layout fold` | draws the core (build/layout/sultrio_core.gds), extracts it and folds the fingers back |
@@ -141,12 +142,10 @@ eight fixed-seed mismatch samples for the spur rows, and holds each figure to
 the specification's limits in signoff/sultrio.limits.toml. signoff/sultrio_core.toml
 checks the drawn core alone: DRC in KLayout and Magic, LVS, and its output
 power at three corners, against signoff/sultrio_core.limits.toml. Only a last line of
-SIGNOFF PASS is signed off. The transmitter's CI run at 3f6de2f ended in SIGNOFF FAIL, because lock_range
-missed at ss_hot and was not yet on the list in signoff/pending; it is listed
-now, beside the two rows of the duty loops' overshoot. The same CI run's
-centring check failed because it built the core's views beside the build. It
-now needs only the compiled model, which .ci/run builds before starting it.
-Neither fix has had a full CI run. Every part of the specification is built.
+SIGNOFF PASS is signed off. The transmitter's CI run at 91088f5 ended in SIGNOFF OPEN: every row
+that failed is in signoff/pending (lock_range at ss_hot and the two rows of the duty loops'
+overshoot). The drawn core's run ended in SIGNOFF PASS, the centring check and pytest passed, and
+the whole of `bash .ci/run` took 1605 s. Every part of the specification is built.
 
 ## Contents
 

@@ -76,7 +76,7 @@ injection.
 ## Performance
 
 Every figure below comes from the `signoff run` of each configuration that CI's
-`bash .ci/run` made at commit 3f6de2f in a clean clone, unless a row says
+`bash .ci/run` made at commit 91088f5 in a clean clone, unless a row says
 otherwise. The benches feed a 305 MHz clock through 50 ohm with 100 ps edges,
 and RFOUT drives 50 ohm through 100 pF. The source column says what is
 simulated: "extracted" is the drawn output stage from its folded extraction
@@ -88,17 +88,17 @@ because most of their blocks are schematics.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| pout, output power at 915 MHz (dBm) | at least 10 | 12.39 | 10.45 | 11.34 | 13.98 | extracted |
-| se, system efficiency (%) | at least 18 | 23.0 | 19.5 | 23.7 | 26.4 | extracted |
+| pout, output power at 915 MHz (dBm) | at least 10 | 12.39 | 10.46 | 11.35 | 13.99 | extracted |
+| se, system efficiency (%) | at least 18 | 23.0 | 19.5 | 23.8 | 26.4 | extracted |
 | pdc, supply power (mW) | at most 120, tt | 75.4 | | | | extracted |
-| tripled_typical, tripled, carrier (MHz) | 914 to 916 | 914.944 | 914.971 | 914.978 | 915.052 | extracted |
-| spur_fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -33.01 | | | | extracted |
-| spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -36.32 | | | | extracted |
-| spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -33.01, -36.32, missed | | | | extracted |
-| lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.224 | 0.052 | 2.338 | 0.381 | extracted |
+| tripled_typical, tripled, carrier (MHz) | 914 to 916 | 914.945 | 914.972 | 914.962 | 915.061 | extracted |
+| spur_fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -32.97 | | | | extracted |
+| spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -36.34 | | | | extracted |
+| spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -32.97, -36.34, missed | | | | extracted |
+| lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.1725 | 0.05148 | 0.112 | 0.3882 | extracted |
 | ron, sensed against direct on-resistance (%) | at most 10 | 0.33 | 0.29 | 0.29 | 0.41 | extracted, with the sequencer's gates |
-| bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.2 | 75.7 | 71.0 | 82.1 | schematic |
-| startup, after a 1 us supply ramp (ns) | at most 1000 | 0 | 0 | 147.6 | 0 | schematic |
+| bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.2 | 75.7 | 70.9 | 82.1 | schematic |
+| startup, after a 1 us supply ramp (ns) | at most 1000 | 0 | 0 | 0 | 0 | schematic |
 | model, output power of the model against the transistors (dB) | at most 0.5, tt | 0.009 | | | | model against extracted |
 | evm, 1 MS/s BPSK (%, stretch) | at most 3, tt | not measured | | | | model |
 | seq_bench, failed checks | 0 | 0 | | | | RTL |
@@ -107,16 +107,17 @@ because most of their blocks are schematics.
 | flow_setup, worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 4.557 | | | | flow |
 | flow_hold, worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.124 | | | | flow |
 | sense_branch, test states with another branch on (project row) | 0 | 0 | 0 | 0 | 0 | extracted, with the sequencer's gates |
-| lock_range, each side of 305 MHz (%, project row) | at least 6 | 10 | **0, missed** | 8 | 10 | schematic |
-| spur_fi_nominal, no mismatch (dBc, project row) | at most -30 | -43.91 | -35.04 | -38.15 | -44.43 | extracted |
-| spur_fi_refclk_duty, REFCLK at 45% and 55% duty, 200 ps edges, worse of the two (dBc, project row) | at most -30 | -43.28 | -35.07 | -36.70 | -44.29 | extracted |
-| spur_2fi_nominal, no mismatch (dBc, project row) | at most -30 | -68.06 | -46.55 | -38.79 | -55.72 | extracted |
-| spur_2fi_refclk_duty, as above (dBc, project row) | at most -30 | -48.83 | -44.32 | -32.03 | -42.21 | extracted |
-| loop_overshoot, duty loops after release (%, project row) | at most 20 | 9.8 | **116, missed** | 11.6 | 14.5 | extracted |
-| loop_overshoot_refclk_duty, worse of 45% and 55% (%, project row) | at most 20 | **20.1, missed** | **34.3, missed** | 11.7 | **27.4, missed** | extracted |
-| loop_headroom, least of the three loops at the end of the 300 ns run (mV, project row) | above 0 | 323 | 301 | 176 | 450 | extracted |
-| loop_headroom_refclk_duty, worse of 45% and 55%, at the end of the 300 ns run (mV, project row) | above 0 | 289 | 273 | 146 | 440 | extracted |
-| loop_headroom_samples, worst of 8 mismatch samples, at the end of the 300 ns run (mV, project row) | above 0, tt | 199 | | | | extracted |
+| lock_range, each side of 305 MHz (%, project row) | at least 6 | 10 | **0, missed** | 10 | 10 | schematic |
+| lock_en, phase error 100 ns after EN starts the ring with REFCLK running, worst of 300 and 310 MHz (deg, project row) | at most 10 | 0.5432 | 1.64 | 0.7533 | 0.6422 | extracted, with the sequencer's gates |
+| spur_fi_nominal, no mismatch (dBc, project row) | at most -30 | -44.55 | -35.04 | -38.44 | -44.28 | extracted |
+| spur_fi_refclk_duty, REFCLK at 45% and 55% duty, 200 ps edges, worse of the two (dBc, project row) | at most -30 | -44.11 | -35.08 | -36.75 | -43.92 | extracted |
+| spur_2fi_nominal, no mismatch (dBc, project row) | at most -30 | -73.84 | -46.62 | -38.72 | -54.32 | extracted |
+| spur_2fi_refclk_duty, as above (dBc, project row) | at most -30 | -48.33 | -44.66 | -32.12 | -41.72 | extracted |
+| loop_overshoot, duty loops after release (%, project row) | at most 20 | 9.6 | **115.9, missed** | 11.6 | 16.1 | extracted |
+| loop_overshoot_refclk_duty, worse of 45% and 55% (%, project row) | at most 20 | **21.5, missed** | **33.1, missed** | 12.0 | **28.4, missed** | extracted |
+| loop_headroom, least of the three loops at the end of the 300 ns run (mV, project row) | above 0 | 324 | 301 | 167 | 451 | extracted |
+| loop_headroom_refclk_duty, worse of 45% and 55%, at the end of the 300 ns run (mV, project row) | above 0 | 291 | 273 | 137 | 440 | extracted |
+| loop_headroom_samples, worst of 8 mismatch samples, at the end of the 300 ns run (mV, project row) | above 0, tt | 201 | | | | extracted |
 | driver_edge, slower driver edge into the core (ps, project row) | at most 100, tt | 71.65 | | | | schematic driver into extracted |
 | core_pout, drawn core alone (dBm, `signoff run signoff/sultrio_core.toml`) | at least 10 | 12.36 | 10.57 | | 13.98 | extracted, core only |
 
@@ -130,13 +131,14 @@ More of the tx bench, same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Supply power, all supplies (mW) | 75.4 | 57.0 | 57.3 | 94.9 |
-| of which VDDPA / VDDD / VDDA (mW) | 41.1 / 32.0 / 2.33 | 29.3 / 25.6 / 2.10 | 30.1 / 24.3 / 2.93 | 54.5 / 38.8 / 1.54 |
-| B / C skew against A at the core (ps) | -3.9 / 1.0 | -8.5 / 6.5 | -10.3 / 5.8 | -5.7 / -3.2 |
-| A / B / C high time less half a period (ps) | -7.2 / -7.1 / -7.7 | 30.8 / 33.0 / 26.3 | 28.8 / 36.2 / 20.4 | -36.1 / -33.6 / -33.7 |
+| Supply power, all supplies (mW) | 75.4 | 57.0 | 57.4 | 94.9 |
+| of which VDDPA / VDDD / VDDA (mW) | 41.1 / 32.0 / 2.33 | 29.3 / 25.6 / 2.10 | 30.2 / 24.3 / 2.93 | 54.5 / 38.8 / 1.54 |
+| B / C skew against A at the core (ps) | -3.7 / 0.7 | -8.4 / 6.5 | -10.0 / 5.9 | -5.9 / -3.6 |
+| A / B / C high time less half a period (ps) | -6.7 / -6.3 / -6.4 | 30.7 / 32.8 / 26.3 | 25.4 / 32.9 / 17.3 | -35.2 / -32.6 / -32.2 |
 
 Supply power block by block (`make power`: the power bench, wired as the tx bench with one supply
-for each block group, at tt and ss_hot on the circuits of commit 3f6de2f):
+for each block group, at tt and ss_hot on the circuits of commit 3f6de2f, before vbn's resistor,
+which carries no DC):
 
 | Block | tt (mW) | ss_hot (mW) |
 |---|---|---|
@@ -158,22 +160,24 @@ with no saving in VDDD, and none was made.
 
 Start-up counts from the end of the supply ramp, so 0 ns means that the ring,
 its bias and the phase buffers already ran within 1% of their final period and
-bias when the ramp ended. The output carrier reads 914.94 to 915.05 MHz. It is
+bias when the ramp ended. The output carrier reads 914.94 to 915.06 MHz. It is
 timed from its zero crossings over the last 24 input cycles, and the few
 picoseconds of skew between the edges that open and close that window move the
-reading by tens of kHz; the carrier's phase itself moves by at most 0.41 deg
-over that window (Duty loops). After injection starts the carrier phase is within 2.34 deg of its
-final value from 100 ns on in all 24 runs (300 and 310 MHz, three start
-phases, four corners; 0.22 deg at tt), where it was within 0.033 deg before
-the duty loops, which are still moving over that time.
+reading by tens of kHz; the carrier's phase itself moves by at most 0.33 deg
+over that window (Duty loops). After injection starts the carrier phase is within 0.39 deg of its
+final value from 100 ns on in all 24 runs of the lock bench, where REFCLK starts on a ring that
+has run since 1 ns (300 and 310 MHz, three start phases, four corners; 0.17 deg at tt). When EN
+starts the ring and injection together with REFCLK already running, as a host starts a burst, it
+is within 1.64 deg 100 ns after EN in all 8 runs of the lock_en bench (300 and 310 MHz, one start
+phase, four corners; 0.54 deg at tt).
 
 These start-up figures hold for the ring, its bias and the phase buffers. The duty loops' shared
 reference and mid level settle far more slowly than the ring after a fast supply ramp, over
 microseconds, and until they do the loops leave larger high-time errors on the phases, so the
 2fi spur soon after power-up is higher than the figures in the Performance table.
 
-With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -33.01 dBc
-and the 2fi spur -36.32 dBc, against -30 dBc in the specification (design
+With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -32.97 dBc
+and the 2fi spur -36.34 dBc, against -30 dBc in the specification (design
 note "Spurs under mismatch", attempt 4). With the loops open, the phases at the core's inputs carry 22 and 26 ps one
 sigma of skew (B, C) and 31 to 50 ps of duty error over those seeds, but the
 centres of B and C spread by only 6.3 and 7.1 ps, and the loops take the duty
@@ -363,14 +367,15 @@ are from the sense bench in the CI run at commit b8b74e8.
 |---|---|---|
 | Output stage, drawn (final inverters, stacks, sense gates) | 66,066 | its layout, `signoff run signoff/sultrio_core.toml` in the CI run above |
 | Sequencer, placed and routed | 4,900 | the flow's die (70 x 70 um, 37 cells, 11% of its core area filled), `make flow` in the CI run above |
-| Ring, bias, phase buffers, drivers and input buffer, not drawn | 34,301 | estimate, `python3 -m sultrio.area --drawn-area-um2 66066 --logic-area-um2 4900` |
-| L-match shunt MIM (four 21 x 21 um units) and the ring's MIM loads | 3,292 | estimate, same command |
-| Macro | about 108,600 | sum |
+| Ring, bias, phase buffers, drivers, duty loops and input buffer, not drawn | 46,036 | estimate, `python3 -m sultrio.area --drawn-area-um2 66066 --logic-area-um2 4900` |
+| Passives: L-match shunt MIM (four 21 x 21 um units), the MIM capacitors of the ring, phase buffers and duty loops, and the bias resistor | 6,863 | estimate, same command |
+| Macro | about 123,900 | sum |
 
 Only the output stage and the sequencer are laid out. The undrawn blocks are
 estimated from their devices: each transistor takes its fingers at the gate
 pitch and width, scaled by the drawn core's ratio of area to device footprint
-(5.6), and each MIM capacitor its plate with 1 um around it. Small analog
+(5.6), each MIM capacitor its plate with 1 um around it, and the poly resistor its body with
+1 um around it and a 1.5 um contact head at each end. Small analog
 blocks with guard rings seldom reach the core's density, so the real figure is
 more likely above the estimate than below. The series inductor (4.35 nH) is
 off the macro.
@@ -402,27 +407,27 @@ rows are read as untrimmed.
 
 The tx bench releases the loops about 62 ns into its 300 ns run and reads the spurs over its last
 24 input cycles. The loops are still moving at the end of that run: the trims and the headroom
-below are their values at 300 ns, not settled values. Figures with no mismatch (`signoff sim signoff/sultrio.toml tx -j 8` on the
-circuits of commit 3f6de2f, the same runs as CI's tx rows):
+below are their values at 300 ns, not settled values. Figures with no mismatch, from CI's tx runs
+at commit 91088f5:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| phases valid rises (ns) | 61.7 | 63.0 | 62.5 | 64.6 |
-| trim - mid, loops A / B / C (mV) | 49 / 56 / 29 | -10 / -15 / -42 | 106 / 111 / 70 | 19 / 13 / 12 |
-| least headroom to the integrator's rails (mV) | 323 | 301 | 176 | 450 |
-| the same with REFCLK at 55% (mV) | 289 | 273 | 146 | 440 |
-| largest overshoot of a trim after release (%) | 9.8 | **116** | 11.6 | 14.5 |
-| carrier phase movement over the last 24 input cycles (deg) | 0.10 | 0.03 | 0.34 | 0.23 |
+| phases valid rises (ns) | 61.7 | 62.9 | 62.5 | 64.6 |
+| trim - mid, loops A / B / C (mV) | 49 / 55 / 29 | -10 / -15 / -42 | 113 / 119 / 77 | 19 / 12 / 11 |
+| least headroom to the integrator's rails (mV) | 324 | 301 | 167 | 451 |
+| the same with REFCLK at 55% (mV) | 291 | 273 | 137 | 440 |
+| largest overshoot of a trim after release (%) | 9.6 | **115.9** | 11.6 | 16.1 |
+| carrier phase movement over the last 24 input cycles (deg) | 0.18 | 0.04 | 0.07 | 0.33 |
 
 The trim moves a phase's high time by 0.5 to 0.6 ps per mV. Over the eight mismatch samples at tt
-the least headroom is 199 mV. The overshoot at ss_hot is the lock transient, not the loop: the
-ring has not locked when the sixteenth edge releases the loops (the carrier still moves 72 deg
-after the release at ss_hot and 29 deg at ss_cold), and the loop that starts 82 ps long first
+the least headroom is 201 mV. The overshoot at ss_hot is the lock transient, not the loop: the
+ring has not locked when the sixteenth edge releases the loops (the carrier still moves 61 deg
+after the release at ss_hot and 14 deg at ss_cold), and the loop that starts 78 ps long first
 follows the ring's start. The rows loop_overshoot and loop_overshoot_refclk_duty stand in the
 pending list for it, and a release that waits for lock belongs to the sleep work.
 
-While the loops move they leave the carrier phase nearly still: it moves by at most 0.41 deg over
-the last 24 input cycles of any tx run, at either duty. The EVM record takes the ring's phase
+While the loops move they leave the carrier phase nearly still: it moves by at most 0.33 deg over
+the last 24 input cycles of any tx run in that CI run, at every duty and mismatch sample. The EVM record takes the ring's phase
 response from a transistor lock run of sultrio_tx, so the loops are in it; the lock run steps
 the injection phase at 80 ns, 40 ns after the clock starts and about 18 ns after the release at
 tt, while the loops still settle.
@@ -452,7 +457,7 @@ note "Mode changes"); the transmitter as committed was not run through it.
 
 - The duty loops are released at the sixteenth edge of A, before the ring has
   locked at ss_hot and ss_cold, so at ss_hot one loop first follows the ring's
-  start and overshoots its trim at the end of the run by 116% of its step (rows
+  start and overshoots its trim at the end of the run by 115.9% of its step (rows
   loop_overshoot and loop_overshoot_refclk_duty, pending). The spurs are read
   over the last 24 input cycles of the 300 ns run, while the loops still move,
   and every spur row is met there.
@@ -462,11 +467,11 @@ note "Mode changes"); the transmitter as committed was not run through it.
 - While REFCLK is stopped the duty loops keep running and wind up (Mode
   changes above).
 - At ss_hot the ring no longer locks 6% above 305 MHz (lock_range 0% there, 10%
-  below; 10, 8 and 10% at tt, ss_cold and ff_cold), since the second pairs of
+  below; 10% at tt, ss_cold and ff_cold), since the second pairs of
   stages 2 and 3 switch on their inputs. It was met before that change.
-- The EVM record was not measured in the CI run at 3f6de2f: its lock run steps
+- The EVM record was not measured in the CI run at 91088f5: its lock run steps
   the injection phase while the duty loops still settle, and the carrier moved
-  2.04 deg in the 10 ns before the step, which the bench refuses as unlocked.
+  2.37 deg in the 10 ns before the step, which the bench refuses as unlocked.
 - With EN low the output stage draws 1.4 uA, but the macro draws about 1.1 mA
   at tt, because the replica bias, the phase buffers' bias and the input
   buffer stay on so that the ring restarts at once.

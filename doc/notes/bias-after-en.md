@@ -62,12 +62,19 @@ as above in the lock_en run). 100 ns after EN vbn is within 0.3 mV of its final 
 ss_cold. The resistor keeps the ring's and the buffers' edges out of each other's bias as the
 gate did at tt.
 
-Figures after the fix, no mismatch:
+Figures after the fix, no mismatch, from the CI run at 91088f5:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lock_en at 300 / 310 MHz (deg) | 0.386 / 0.709 | 0.310 / 1.64 | 0.667 / 0.753 | 0.642 / 0.467 |
-| tx spur_fi / spur_2fi (dBc) | -43.67 / -64.79 | -35.04 / -46.62 | -38.44 / -38.72 | -44.28 / -54.32 |
+| lock_en at 300 / 310 MHz (deg) | 0.433 / 0.543 | 0.310 / 1.64 | 0.667 / 0.753 | 0.642 / 0.467 |
+| lock, worst of six runs (deg) | 0.173 | 0.051 | 0.112 | 0.388 |
+| startup (ns) | 0 | 0 | 0 | 0 |
+| tx spur_fi / spur_2fi (dBc) | -44.55 / -73.84 | -35.04 / -46.62 | -38.44 / -38.72 | -44.28 / -54.32 |
 
-The figures of the table come from `signoff sim signoff/sultrio.toml lock_en` and `tx`, run
-outside CI at each corner on the circuits of this change; CI's figures are in the datasheet.
+The lock bench's own start gained too: at ss_cold it raises ring_en at 1 ns and starts REFCLK at
+40 ns, when vbn behind the gate was still recovering, and gave 2.338 deg in the CI run at 3f6de2f.
+The startup bench read the same slow recovery after the supply ramp as 147.6 ns at ss_cold.
+
+The fix moved the centred VCTRL at tt by 0.1 mV (0.7089 V), and the centring values were
+regenerated. The mode-change runs (`make modes`), which give the listed misses enable_first_rise
+and refclk_stop_windup, were not rerun on this change.
