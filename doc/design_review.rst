@@ -287,3 +287,9 @@ Found in use
      - misses the lock row
      - a poly resistor joins vbn to VCTRL
      - lock_en row
+   * - 19
+     - The fi spur under mismatch missed -30 dBc in about one sample in
+       sixteen at typical, beyond the sign-off's eight samples.
+     - misses the specification row
+     - not mended: two slicer sizings broke the loops' overshoot rows
+     - spur_fi_samples32 row, pending

@@ -95,6 +95,7 @@ because most of their blocks are schematics.
 | spur_fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -32.97 | | | | extracted |
 | spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -36.34 | | | | extracted |
 | spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -32.97, -36.34, missed | | | | extracted |
+| spur_fi_samples32, worst of 32 mismatch samples (dBc, project row) | at most -30, tt | **-26.86, missed** | | | | extracted |
 | lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.1725 | 0.05148 | 0.112 | 0.3882 | extracted |
 | ron, sensed against direct on-resistance (%) | at most 10 | 0.33 | 0.29 | 0.29 | 0.41 | extracted, with the sequencer's gates |
 | bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.2 | 75.7 | 70.9 | 82.1 | schematic |
@@ -178,7 +179,10 @@ microseconds, and until they do the loops leave larger high-time errors on the p
 
 With the kit's mismatch (8 fixed seeds at tt) the fi spur reaches -32.97 dBc
 and the 2fi spur -36.34 dBc, against -30 dBc in the specification (design
-note "Spurs under mismatch", attempt 4). With the loops open, the phases at the core's inputs carry 22 and 26 ps one
+note "Spurs under mismatch", attempt 4). Over 32 fixed seeds fi misses in two samples, -26.86 and
+-29.82 dBc (row spur_fi_samples32, pending), while 2fi holds (worst -34.39 dBc); the phase buffers'
+slicer mirrors spread the centres of B and C by 9.9 and 8.0 ps one sigma (design note "Spurs
+under mismatch", "A wider draw"). With the loops open, the phases at the core's inputs carry 22 and 26 ps one
 sigma of skew (B, C) and 31 to 50 ps of duty error over those seeds, but the
 centres of B and C spread by only 6.3 and 7.1 ps, and the loops take the duty
 errors out (`make phases`, run outside CI on the same circuits).
@@ -455,6 +459,8 @@ note "Mode changes"); the transmitter as committed was not run through it.
 
 ## Known limits
 
+- The fi spur under mismatch meets -30 dBc over the sign-off's eight samples but not over 32:
+  two samples give -26.86 and -29.82 dBc (row spur_fi_samples32, pending).
 - The duty loops are released at the sixteenth edge of A, before the ring has
   locked at ss_hot and ss_cold, so at ss_hot one loop first follows the ring's
   start and overshoots its trim at the end of the run by 115.9% of its step (rows

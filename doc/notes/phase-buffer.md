@@ -107,7 +107,7 @@ The supply currents are at the bench's 4 uA/um on vbn, as were the previous buff
 
 ## What is not met
 
-- Mismatch. The budget is 3 ps one sigma of edge error for each buffer. In place the centre skew is 4.6 to 5.8 ps and the rising-edge skew 9.5 to 11.6 ps one sigma, and on its own bench the buffer's centre varies by 4.1 ps. A sensitivity run (each gate shifted by 10 mV in turn on a replay of the tt ring waveforms, development deck) puts most of it in the slicer's minimum-length PMOS mirrors and its NMOS mirror (0.7 to 1 ps/mV on devices of 5 to 9 mV sigma), then in the first stage's loads and the slicer pair. The mirrors are short because a PMOS diode of L = 0.3 um or more pulls mirror_p below what the slicer pair needs at ss_cold.
+- Mismatch. The budget is 3 ps one sigma of edge error for each buffer. In place the centre skew is 4.6 to 5.8 ps and the rising-edge skew 9.5 to 11.6 ps one sigma, and on its own bench the buffer's centre varies by 4.1 ps. A sensitivity run (each gate shifted by 10 mV in turn on a replay of the tt ring waveforms, development deck) puts most of it in the slicer's minimum-length PMOS mirrors and its NMOS mirror (0.7 to 1 ps/mV on devices of 5 to 9 mV sigma), then in the first stage's loads and the slicer pair. The mirrors are short because a PMOS diode of L = 0.3 um or more pulls mirror_p below what the slicer pair needs at ss_cold. A sensitivity run in place, on the phases bench, gives the same order (spur note, "A wider draw"), and a slicer at twice the width and current, which tightened the centres, was left out because it moved the duty loops' release transient.
 - Systematic skew at ss_hot: buffer_skew_b is 6.54 ps against 5 ps. The centre skews reach 5.3 to 6.0 ps at ss_hot, ss_cold and ff_cold.
 - Trim range at ss_cold: +145 to +183 ps and -166 to -213 ps against 220 ps. The range follows VDD - |Vtp| while the ring's edges are fastest at ss_cold, and a larger trim current makes the offset pass the ring's swing at ff_cold.
 - The centre shift at large trims (above).

@@ -244,7 +244,8 @@ the plan's 5.7 ps for each edge. The buffers' own spread is still about ten time
 
 ## Where this leaves the spur rows
 
-Attempt 4 meets both rows, and both come off the pending list. It cost a met row: in the CI run at
+Attempt 4 meets both rows over the sign-off's eight samples, but not fi over a wider draw (next
+section), so spur_fi stands again in the pending list as the row spur_fi_samples32. It cost a met row: in the CI run at
 3f6de2f the ring no longer locked 6% above 305 MHz at ss_hot (lock_range 0% there), after its
 second pairs began to switch. That row now stands in the pending list. The 2fi spur now follows only what
 the loops leave, and fi the centres of the three phases, which the loops do not move. The worst
@@ -259,3 +260,96 @@ charge pump that steers one tail current had a 13% offset, because the steering 
 triode while both XORs are high and its mirror's gain error maps one to one onto detuning.
 Filters made of transmission gates shifted the average of a 1.14 V input down to 0.65 V, and the
 specification allows no linear resistor (development decks at tt with ideal-edge phase sources).
+
+## A wider draw: 32 samples
+
+The row spur_fi_samples32 holds the tx bench's fi spur at tt to -30 dBc over the 32 fixed-seed
+samples 1 to 32, of which the sign-off's eight are the first. On the circuits of commit 91088f5
+(vbn through its poly resistor; `signoff sim signoff/sultrio.toml tx --corner tt --samples 32`,
+outside CI) two samples miss and one sits on the limit:
+
+| Sample | 20 | 24 | 10 | 13 | 27 | 12 | 22 | 5 |
+|---|---|---|---|---|---|---|---|---|
+| spur_fi (dBc) | -26.86 | -29.82 | -30.00 | -30.55 | -30.73 | -31.48 | -32.41 | -32.97 |
+| centre of B, of C against A at the core (ps) | -29.3, -3.5 | 10.0, -11.9 | -5.0, 16.6 | -20.4, -4.9 | -20.4, -10.0 | -7.9, 11.0 | 16.0, 12.0 | 15.2, 10.5 |
+
+2fi holds in all 32 (worst -34.39 dBc, sample 13), and the loops' least headroom is 183 mV. The
+centre of a phase is the mid-point of its rising and falling edges at the core's input (the tx
+bench's skew plus half the difference of its high time from A's); over the 32 samples B's centre
+sits 5.7 ps early on average with 9.9 ps one sigma, and C's at -0.1 ps with 8.0 ps.
+
+Where the centres spread, from the phases bench (ring, phase buffers with trim at mid, drivers and
+the final inverters; `signoff sim signoff/sultrio.toml phases --corner tt --samples 16`, outside
+CI), each block's own shift of the centres of B and C against A:
+
+| Block | B mean, sigma (ps) | C mean, sigma (ps) |
+|---|---|---|
+| ring, at its differential crossings | -6.3, 2.5 | 0.2, 2.3 |
+| phase buffers | 5.2, 9.3 | 2.0, 6.9 |
+| drivers | 0.1, 1.9 | -0.3, 2.0 |
+| at the core's input | -0.9, 8.0 | 1.9, 7.4 |
+
+The phase buffers carry most of the spread; the ring's detuning and its stages' mismatch give
+2.3 to 2.5 ps, and the ring's own B early by 6.3 ps is its systematic lag. In the transmitter the
+loops' trims add to the buffers' part, because a trim moves a centre by a few percent of the high
+time it corrects (phase buffer note).
+
+### Which devices move a buffer's centre
+
+Each gate of buffer B in the phases bench was shifted by 10 mV in turn through a source in series
+with it (a development copy of the bench's own deck at tt with no mismatch, run directly in
+ngspice, 36 runs; not committed). The shift of B's centre against A's at the buffer's output, per
+mV, times each device's sigma Vt from the kit's slopes (3.4 mV um NMOS, 5.9 mV um PMOS), gives its
+part of the centre's spread. The largest:
+
+| Device | Size (um) | sigma Vt (mV) | centre (ps/mV) | centre sigma (ps) | duty sigma (ps) |
+|---|---|---|---|---|---|
+| XP4, slicer PMOS mirror | 8/0.15 | 5.4 | 0.40 | 2.17 | 8.5 |
+| XP2, slicer PMOS diode | 8/0.15 | 5.4 | -0.29 | 1.55 | 6.7 |
+| XP1, slicer PMOS diode | 8/0.15 | 5.4 | -0.26 | 1.42 | 6.3 |
+| XP3, slicer PMOS mirror | 16/0.15 | 3.8 | 0.35 | 1.34 | 5.7 |
+| XN1, slicer NMOS diode | 2/0.15 | 6.2 | 0.18 | 1.11 | 9.6 |
+| XI1, XI2, inverter on slice | 0.5/0.15, 1/0.15 | 12.4, 15.2 | -0.09, 0.07 | 1.05, 1.00 | 2.4, 2.3 |
+| XT1, first-stage tail | 18/1 | 0.8 | -1.12 | 0.90 | 0.1 |
+| XL1, XL2, first-stage loads | 2.5/0.3 | 6.8 | 0.12, 0.13 | 0.83, 0.90 | 3.7, 4.0 |
+| XN2, slicer NMOS mirror | 4/0.15 | 4.4 | -0.16 | 0.70 | 7.9 |
+| XT4, slicer tail | 36/2 | 0.4 | -1.65 | 0.66 | 0.0 |
+
+Their root sum of squares over all 35 devices is 4.2 ps of centre for one buffer, 6.0 ps for B
+against A, against 9.3 ps in the phases bench, which also carries each mirror's current factor.
+The slicer's mirrors and the inverter on slice give 3.9 of the 4.2 ps.
+
+### Attempt 5: slicer at twice the width and current
+
+XQ1, XQ2 12/0.15, XT4 36/1 (about 116 uA), XP1, XP2, XP4 16/0.15, XP3 32/0.15, XN1 4/0.15, XN2
+8/0.15, XI1 1/0.15 and XI2 2/0.15, so each sigma Vt falls by the square root of 2 at the same
+current density, for about 0.38 mW more from VDDD at tt. Runs outside CI:
+
+| Figure | before | attempt 5 |
+|---|---|---|
+| phases bench, 16 samples: buffer part of B's, C's centre, sigma (ps) | 9.3, 6.9 | 6.4, 5.3 |
+| tx, 32 samples: centre of B, C at the core, sigma (ps) | 9.9, 8.0 | 7.7, 5.9 |
+| tx, 32 samples: worst spur_fi (dBc), samples above -30 | -26.86 (20), 2 | -28.04 (20), 1 |
+| loop_overshoot at ff_cold, no mismatch (%) | 16.1 | 69.8 |
+| loop_overshoot_refclk_duty at ss_hot, 45% (%) | 19.4 | 61.9 |
+| loop_overshoot_refclk_duty at ff_cold, 45% (%) | 15.6 | 74.3 |
+| spur_fi_nominal at ss_cold (dBc) | -38.44 | -35.56 |
+
+The centres tightened, but the row still missed, and the change broke loop_overshoot at ff_cold,
+a met row, and made the listed miss loop_overshoot_refclk_duty several times worse. The slicer
+pair's doubled gates slow the first stage's outputs, which raises the trim's gain, and the loops,
+released before the ring has locked, swing further. Left out.
+
+### Attempt 5b: the same with the slicer pair at its first size
+
+XQ1 and XQ2 back at 6/0.15 on the doubled tail, so the first stage sees its old load. At ss_hot
+and ff_cold (no mismatch, REFCLK at 45% and 50% with 100 and 200 ps edges) loop_overshoot reached
+54.3% at ss_hot with 45% and 200 ps edges (19.4% before) and 34.5% at ss_hot at 50% (115.9%
+before); ff_cold gave 15.1 to 79.0%. The row loop_overshoot_refclk_duty would again be worse by far
+more than a tenth. Left out; the wider draw was not run on it.
+
+The row spur_fi_samples32 stays in the pending list at -26.86 dBc. What the attempts show is that
+the buffers' centres follow their slicer's mirrors, and that any change of the buffer's delay
+moves the loops' release transient, which the overshoot rows read as long as the loops are
+released before lock. A release that waits for lock would free the buffer's sizing from that.
+
