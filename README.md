@@ -48,6 +48,7 @@ each row's source and the figures behind them.
 | fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -32.97 | | | |
 | 2fi spur, worst of 8 mismatch samples (dBc) | at most -30, at tt | -36.34 | | | |
 | fi, 2fi spur at most -40 dBc (stretch) | at tt | -32.97, -36.34, missed | | | |
+| fi spur, worst of 32 mismatch samples (dBc; CI run at bd934b5) | at most -30, at tt (project row) | **-26.86, missed** | | | |
 | fi spur, no mismatch (dBc) | at most -30 (project row) | -44.55 | -35.04 | -38.44 | -44.28 |
 | fi spur, REFCLK at 45% and 55% duty, 200 ps edges (dBc) | at most -30 (project row) | -44.11 | -35.08 | -36.75 | -43.92 |
 | 2fi spur, no mismatch (dBc) | at most -30 (project row) | -73.84 | -46.62 | -38.72 | -54.32 |
@@ -146,7 +147,9 @@ power at three corners, against signoff/sultrio_core.limits.toml. Only a last li
 SIGNOFF PASS is signed off. The transmitter's CI run at 91088f5 ended in SIGNOFF OPEN: every row
 that failed is in signoff/pending (lock_range at ss_hot and the two rows of the duty loops'
 overshoot). The drawn core's run ended in SIGNOFF PASS, the centring check and pytest passed, and
-the whole of `bash .ci/run` took 1605 s. Every part of the specification is built.
+the whole of `bash .ci/run` took 1605 s. The CI run at bd934b5, on the same circuits with the row
+spur_fi_samples32 added, ended the same way with that row also failing and pending (-26.86 dBc),
+in 1851 s. Every part of the specification is built.
 
 ## Contents
 

@@ -95,7 +95,7 @@ because most of their blocks are schematics.
 | spur_fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -32.97 | | | | extracted |
 | spur_2fi, worst of 8 mismatch samples (dBc) | at most -30, tt | -36.34 | | | | extracted |
 | spur_fi_40, spur_2fi_40 (dBc, stretch) | at most -40, tt | -32.97, -36.34, missed | | | | extracted |
-| spur_fi_samples32, worst of 32 mismatch samples (dBc, project row) | at most -30, tt | **-26.86, missed** | | | | extracted |
+| spur_fi_samples32, worst of 32 mismatch samples (dBc, project row; CI run at bd934b5) | at most -30, tt | **-26.86, missed** | | | | extracted |
 | lock, phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.1725 | 0.05148 | 0.112 | 0.3882 | extracted |
 | ron, sensed against direct on-resistance (%) | at most 10 | 0.33 | 0.29 | 0.29 | 0.41 | extracted, with the sequencer's gates |
 | bias_pm, replica-bias loop phase margin (deg) | at least 45 | 80.2 | 75.7 | 70.9 | 82.1 | schematic |

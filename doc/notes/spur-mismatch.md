@@ -266,7 +266,8 @@ specification allows no linear resistor (development decks at tt with ideal-edge
 The row spur_fi_samples32 holds the tx bench's fi spur at tt to -30 dBc over the 32 fixed-seed
 samples 1 to 32, of which the sign-off's eight are the first. On the circuits of commit 91088f5
 (vbn through its poly resistor; `signoff sim signoff/sultrio.toml tx --corner tt --samples 32`,
-outside CI) two samples miss and one sits on the limit:
+outside CI, and the same figures in the CI run at bd934b5) two samples miss and one sits on the
+limit:
 
 | Sample | 20 | 24 | 10 | 13 | 27 | 12 | 22 | 5 |
 |---|---|---|---|---|---|---|---|---|
