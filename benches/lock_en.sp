@@ -3,6 +3,7 @@
 .include cells/sultrio_ring.spice
 .include cells/sultrio_tx.spice
 .include cells/sultrio_top.spice
+.include benches/top_fixture.spice
 
 * The clock runs from the beginning with a rising edge at trun, and EN rises inj_phase degrees of
 * the input period later through the sequencer's gates with TEST low, as a host starts a burst:
@@ -11,34 +12,11 @@
 .param start_deg={inj_phase}
 .param tinj={trun + start_deg / 360 / fin}
 
-* supplies, VCTRL through 1 kohm as the datasheet gives, tester drivers 50 ohm each
-vpa vddpa 0 {vdd}
-vdd vddd 0 {vdd}
-vda vdda 0 {vdd}
-vcc vccd 0 {vdd}
-vvc vc 0 {vctrl}
-rvc vc vctrl 1k
-rclk clk refclk 50
-rrst rst_source rst_n 50
-rtest test_source test 50
-rtck tck_source tck 50
-ren en_source en 50
-
 vclk clk 0 pulse(0 {vdd} {trun - floor(trun * fin) / fin} {tedge} {tedge} {0.5/fin-tedge} {1/fin})
 vrst rst_source 0 pwl(0 0 2n 0 {2n+tpin} {vdd})
 vtest test_source 0 0
 vtck tck_source 0 0
 ven en_source 0 pwl(0 0 {tinj} 0 {tinj+tpin} {vdd})
-
-xtop refclk vctrl tck rst_n test en rfout sns_mid sns_drn vddpa vddd vdda vccd 0 sultrio_top
-
-* sense pads idle, tester voltmeters
-rsm sns_mid 0 10meg
-rsd sns_drn 0 10meg
-
-* AC-coupled 50 ohm load
-cc rfout load 100p
-rl load 0 50
 
 * The bias recovers over tens of nanoseconds after EN, so the run is twice the lock bench's and
 * the final phase, read over its last 20 ns, is settled.

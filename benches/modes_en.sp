@@ -3,6 +3,7 @@
 .include cells/sultrio_ring.spice
 .include cells/sultrio_tx.spice
 .include cells/sultrio_top.spice
+.include benches/top_fixture.spice
 .include benches/modes_fixture.spice
 
 .param fin=305e6 tedge=100p tpin=0.5n

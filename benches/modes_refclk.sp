@@ -3,6 +3,7 @@
 .include cells/sultrio_ring.spice
 .include cells/sultrio_tx.spice
 .include cells/sultrio_top.spice
+.include benches/top_fixture.spice
 .include benches/modes_fixture.spice
 
 * The clock is three pulse sources in series. The second cancels the first from its 30th

@@ -3,6 +3,7 @@
 .include cells/sultrio_ring.spice
 .include cells/sultrio_tx.spice
 .include cells/sultrio_top.spice
+.include benches/top_fixture.spice
 .include benches/modes_fixture.spice
 
 * TCK steps state 1 to 4 at 95, 115 and 135 ns and keeps running after TEST falls

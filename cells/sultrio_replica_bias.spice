@@ -6,8 +6,9 @@
 * resistor that carries no DC, so vbn equals vctrl. With their bias gates it makes a low-pass of
 * 3 to 4 ns at ss_cold: vbn follows vctrl back well within the lock time after en starts the
 * ring, and the ring's and buffers' edges stay out of each other's bias (a direct tie moved B
-* by 5 ps and fi by 5 dB at ss_cold). A poly resistor moves only with the passives' corners, where a
-* transmission gate near threshold at ss_cold took 30 ns (design note "Bias after EN").
+* by 5 ps and fi by 5 dB at ss_cold). The poly resistor reads 2.0 to 2.3 kohm from 85 to -40 C,
+* where a transmission gate near threshold at ss_cold, 27 kohm there, took 30 ns (design note
+* "Bias after EN").
 XR1 vbn vctrl vss sky130_fd_pr__res_high_po_0p35 l=1  $ 2.1 kohm at tt
 
 * enable

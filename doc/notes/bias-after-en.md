@@ -55,8 +55,10 @@ still spans 18 ohm to 2.8 kohm.
 
 ## Fix
 
-vbn follows VCTRL through a high-resistance poly resistor, res_high_po_0p35 of 1 um, about
-2.1 kohm at tt, with its corners set by the passives. It carries no DC, so vbn equals VCTRL, and
+vbn follows VCTRL through a high-resistance poly resistor, res_high_po_0p35 of 1 um: 2.13 kohm
+at 27 C, 2.00 kohm at 85 C and 2.30 kohm at -40 C (DC, 1 mV across the resistor alone, with the
+kit's tt and ss model sections in ngspice; not committed), and it moves further with the passives'
+corners. It carries no DC, so vbn equals VCTRL, and
 with the bias gates it makes a low-pass of 3 to 4 ns at ss_cold (the gap over vbn's rate, read
 as above in the lock_en run). 100 ns after EN vbn is within 0.3 mV of its final value at
 ss_cold. The resistor keeps the ring's and the buffers' edges out of each other's bias as the

@@ -6,7 +6,7 @@ once on transistors, outside CI, with `make modes`, which runs three benches
 on sultrio_top with the sequencer's gate netlist (`make seq-netlist`) and the
 drawn core's folded extraction (`make layout fold`). Each bench is a plain
 deck (benches/modes_en.sp, modes_test.sp and modes_refclk.sp, sharing
-benches/modes_fixture.spice) with REFCLK through 50 ohm, the tester's pins
+benches/top_fixture.spice and benches/modes_fixture.spice) with REFCLK through 50 ohm, the tester's pins
 through 50 ohm with 0.5 ns edges, the AC-coupled 50 ohm load and idle sense
 pads. No row reads them. The EN pulse, the TCK edges and REFCLK's gap are
 found again in the waveforms, so the post-processing (benches/modes_post.py)
