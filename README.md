@@ -57,7 +57,7 @@ each row's source and the figures behind them.
 | Duty loops' least headroom at the end of the 300 ns run, 50% / worst of 45 and 55% (mV) | above 0 (project row) | 324 / 291 | 301 / 273 | 167 / 137 | 451 / 440 |
 | Duty loops' least headroom over the 8 mismatch samples, same time (mV) | above 0 (project row) | 201 | | | |
 | Output phase error 100 ns after injection, worst of 6 runs (deg) | at most 10 | 0.1725 | 0.05148 | 0.112 | 0.3882 |
-| The same when EN starts the ring with REFCLK running, worst of 300 and 310 MHz (deg) | at most 10 (project row) | 0.5432 | 1.64 | 0.7533 | 0.6422 |
+| The same when EN starts the ring with REFCLK running, worst of 300 and 310 MHz (deg; CI run at e713025) | at most 10 (project row) | 0.5841 | 1.644 | 0.7418 | 0.6763 |
 | On-resistance through the sense path against direct (%) | at most 10 | 0.33 | 0.29 | 0.29 | 0.41 |
 | Test states that turn on another branch | 0 (project row) | 0 | 0 | 0 | 0 |
 | Replica-bias phase margin (deg) | at least 45 | 80.2 | 75.7 | 70.9 | 82.1 |
@@ -149,7 +149,8 @@ that failed is in signoff/pending (lock_range at ss_hot and the two rows of the 
 overshoot). The drawn core's run ended in SIGNOFF PASS, the centring check and pytest passed, and
 the whole of `bash .ci/run` took 1605 s. The CI run at bd934b5, on the same circuits with the row
 spur_fi_samples32 added, ended the same way with that row also failing and pending (-26.86 dBc),
-in 1851 s. Every part of the specification is built.
+in 1851 s, and the CI run at e713025, where lock_en shares the mode-change benches' fixture, the
+same way in 1749 s. Every part of the specification is built.
 
 ## Contents
 

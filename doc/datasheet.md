@@ -109,7 +109,7 @@ because most of their blocks are schematics.
 | flow_hold, worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.124 | | | | flow |
 | sense_branch, test states with another branch on (project row) | 0 | 0 | 0 | 0 | 0 | extracted, with the sequencer's gates |
 | lock_range, each side of 305 MHz (%, project row) | at least 6 | 10 | **0, missed** | 10 | 10 | schematic |
-| lock_en, phase error 100 ns after EN starts the ring with REFCLK running, worst of 300 and 310 MHz (deg, project row) | at most 10 | 0.5432 | 1.64 | 0.7533 | 0.6422 | extracted, with the sequencer's gates |
+| lock_en, phase error 100 ns after EN starts the ring with REFCLK running, worst of 300 and 310 MHz (deg, project row; CI run at e713025) | at most 10 | 0.5841 | 1.644 | 0.7418 | 0.6763 | extracted, with the sequencer's gates |
 | spur_fi_nominal, no mismatch (dBc, project row) | at most -30 | -44.55 | -35.04 | -38.44 | -44.28 | extracted |
 | spur_fi_refclk_duty, REFCLK at 45% and 55% duty, 200 ps edges, worse of the two (dBc, project row) | at most -30 | -44.11 | -35.08 | -36.75 | -43.92 | extracted |
 | spur_2fi_nominal, no mismatch (dBc, project row) | at most -30 | -73.84 | -46.62 | -38.72 | -54.32 | extracted |
@@ -169,8 +169,8 @@ over that window (Duty loops). After injection starts the carrier phase is withi
 final value from 100 ns on in all 24 runs of the lock bench, where REFCLK starts on a ring that
 has run since 1 ns (300 and 310 MHz, three start phases, four corners; 0.17 deg at tt). When EN
 starts the ring and injection together with REFCLK already running, as a host starts a burst, it
-is within 1.64 deg 100 ns after EN in all 8 runs of the lock_en bench (300 and 310 MHz, one start
-phase, four corners; 0.54 deg at tt).
+is within 1.644 deg 100 ns after EN in all 8 runs of the lock_en bench (300 and 310 MHz, one start
+phase, four corners; 0.58 deg at tt; CI run at e713025).
 
 These start-up figures hold for the ring, its bias and the phase buffers. The duty loops' shared
 reference and mid level settle far more slowly than the ring after a fast supply ramp, over

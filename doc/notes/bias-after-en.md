@@ -68,7 +68,7 @@ Figures after the fix, no mismatch, from the CI run at 91088f5:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| lock_en at 300 / 310 MHz (deg) | 0.433 / 0.543 | 0.310 / 1.64 | 0.667 / 0.753 | 0.642 / 0.467 |
+| lock_en at 300 / 310 MHz (deg; CI run at e713025, with the shared top-level fixture) | 0.390 / 0.584 | 0.309 / 1.644 | 0.677 / 0.742 | 0.676 / 0.416 |
 | lock, worst of six runs (deg) | 0.173 | 0.051 | 0.112 | 0.388 |
 | startup (ns) | 0 | 0 | 0 | 0 |
 | tx spur_fi / spur_2fi (dBc) | -44.55 / -73.84 | -35.04 / -46.62 | -38.44 / -38.72 | -44.28 / -54.32 |
