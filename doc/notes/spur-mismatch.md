@@ -349,6 +349,26 @@ and ff_cold (no mismatch, REFCLK at 45% and 50% with 100 and 200 ps edges) loop_
 before); ff_cold gave 15.1 to 79.0%. The row loop_overshoot_refclk_duty would again be worse by far
 more than a tenth. Left out; the wider draw was not run on it.
 
+### Do the overshoot rows move with EN's phase?
+
+A check of whether the overshoot figures that stopped attempts 5 and 5b are an accident of where
+EN falls against REFCLK. Development copies of the tx runs of `signoff sim signoff/sultrio.toml tx
+--corner ss_hot,ff_cold --samples 0` (circuits of c6f58bb, no mismatch) were run directly in
+ngspice with EN's rise moved a quarter, a half and three quarters of a REFCLK period later (not
+committed). loop_overshoot_pct:
+
+| Run | EN at 1 ns (the bench) | +1/4 period | +1/2 period | +3/4 period |
+|---|---|---|---|---|
+| ss_hot, 50% | 115.9 | 123.0 | 110.9 | 111.6 |
+| ss_hot, 55%, 200 ps edges | 33.1 | 35.0 | 35.2 | 35.5 |
+| ff_cold, 50% | 16.1 | 17.4 | 18.0 | 18.0 |
+| ff_cold, 55%, 200 ps edges | 28.4 | 29.4 | 29.9 | 30.0 |
+
+EN's phase moves them by at most 7%, and fi by 0.5 dB at most. The overshoot figures are therefore
+not set by where the release falls against the clock: the rises of attempts 5 and 5b (16.1 to
+69.8% at ff_cold) came from the buffer change itself. No circuit was changed here, and this is not
+counted as an attempt.
+
 The row spur_fi_samples32 stays in the pending list at -26.86 dBc. What the attempts show is that
 the buffers' centres follow their slicer's mirrors, and that any change of the buffer's delay
 moves the loops' release transient, which the overshoot rows read as long as the loops are
