@@ -364,9 +364,10 @@ committed). loop_overshoot_pct:
 | ff_cold, 50% | 16.1 | 17.4 | 18.0 | 18.0 |
 | ff_cold, 55%, 200 ps edges | 28.4 | 29.4 | 29.9 | 30.0 |
 
-EN's phase moves them by at most 7%, and fi by 0.5 dB at most. The overshoot figures are therefore
-not set by where the release falls against the clock: the rises of attempts 5 and 5b (16.1 to
-69.8% at ff_cold) came from the buffer change itself. No circuit was changed here, and this is not
+EN's phase moves them by up to 7.1 points (123.0 against 115.9 at ss_hot), which is up to 12% of
+a figure's value (18.0 against 16.1 at ff_cold), and fi by 0.5 dB at most. So EN's phase alone can
+move a figure by about a tenth, but not by the factors seen in attempts 5 and 5b (16.1 to 69.8% at
+ff_cold), which came from the buffer change itself. No circuit was changed here, and this is not
 counted as an attempt.
 
 The row spur_fi_samples32 stays in the pending list at -26.86 dBc. What the attempts show is that
