@@ -289,7 +289,8 @@ Found in use
      - lock_en row
    * - 19
      - The fi spur under mismatch missed -30 dBc in about one sample in
-       sixteen at typical, beyond the sign-off's eight samples.
+       ten at typical, beyond the sign-off's eight samples.
      - misses the specification row
-     - not mended: two slicer sizings broke the loops' overshoot rows
+     - not mended: three slicer sizings broke lock_en or the loops'
+       overshoot rows
      - spur_fi_samples32 row, pending

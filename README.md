@@ -88,7 +88,7 @@ signoff/pending holds these rows, and CI prints it:
 | loop_overshoot | 115.9% at ss_hot against 20%. The sixteenth edge of A releases the duty loops before the ring has locked at ss_hot, and one loop first follows the ring's start. At tt, ss_cold and ff_cold the loops overshoot 10 to 16%. |
 | loop_overshoot_refclk_duty | the same with REFCLK at 55% duty: 21.5% at tt, 33.1% at ss_hot and 28.4% at ff_cold. |
 | enable_first_rise | a listed miss of the mode-change runs (design note "Mode changes"). At the first EN rise after power-up the stopped ring's phase buffers hold a static state until the ring's first edge, and the drivers pass it for about 12 ns at tt. Nothing shoots through. Holding the drivers forced until phases valid belongs to the sleep work. |
-| spur_fi_samples32 | -26.86 dBc at tt against -30 dBc over 32 mismatch samples (sample 20; one more at -29.82): the phase buffers' slicer mirrors spread the centres of B and C. Two sizings that tightened them broke the duty loops' overshoot rows and were left out (spur note, "A wider draw"). |
+| spur_fi_samples32 | -26.86 dBc at tt against -30 dBc over 32 mismatch samples (sample 20; one more at -29.82): the phase buffers' slicer mirrors spread the centres of B and C. Three attempts were left out. The best, slicer mirrors at four times the width, gave -31.91 dBc, but it broke lock_en or loop_overshoot at ff_cold, depending on its tail, and a later release of the duty loops made the overshoot rows worse (spur note, "A wider draw"). |
 | refclk_stop_windup | a listed miss of the mode-change runs. Phases valid stays high while REFCLK is stopped, so the duty loops wind up on the free-running ring, and 100 ns after REFCLK returns 2fi is -18.3 dBc at tt (run on the loops' first cells). |
 
 The crossings of the ranges were run once outside CI on the transmitter

@@ -182,7 +182,10 @@ and the 2fi spur -36.34 dBc, against -30 dBc in the specification (design
 note "Spurs under mismatch", attempt 4). Over 32 fixed seeds fi misses in two samples, -26.86 and
 -29.82 dBc (row spur_fi_samples32, pending), while 2fi holds (worst -34.39 dBc); the phase buffers'
 slicer mirrors spread the centres of B and C by 9.9 and 8.0 ps one sigma (design note "Spurs
-under mismatch", "A wider draw"). With the loops open, the phases at the core's inputs carry 22 and 26 ps one
+under mismatch", "A wider draw"). Slicer mirrors at four times the width brought the worst of the
+32 to -31.91 dBc in a development run. That sizing is not in the product, because with it either
+lock_en or loop_overshoot at ff_cold missed, depending on the slicer's tail (same note, attempt
+6). With the loops open, the phases at the core's inputs carry 22 and 26 ps one
 sigma of skew (B, C) and 31 to 50 ps of duty error over those seeds, but the
 centres of B and C spread by only 6.3 and 7.1 ps, and the loops take the duty
 errors out (`make phases`, run outside CI on the same circuits).
@@ -460,7 +463,9 @@ note "Mode changes"); the transmitter as committed was not run through it.
 ## Known limits
 
 - The fi spur under mismatch meets -30 dBc over the sign-off's eight samples but not over 32:
-  two samples give -26.86 and -29.82 dBc (row spur_fi_samples32, pending).
+  two samples give -26.86 and -29.82 dBc (row spur_fi_samples32, pending). Three attempts
+  at the phase buffers' matching were left out, because each broke a met row or made a listed
+  miss worse; the best gave -31.91 dBc.
 - The duty loops are released at the sixteenth edge of A, before the ring has
   locked at ss_hot and ss_cold, so at ss_hot one loop first follows the ring's
   start and overshoots its trim at the end of the run by 115.9% of its step (rows

@@ -370,8 +370,90 @@ move a figure by about a tenth, but not by the factors seen in attempts 5 and 5b
 ff_cold), which came from the buffer change itself. No circuit was changed here, and this is not
 counted as an attempt.
 
-The row spur_fi_samples32 stays in the pending list at -26.86 dBc. What the attempts show is that
-the buffers' centres follow their slicer's mirrors, and that any change of the buffer's delay
-moves the loops' release transient, which the overshoot rows read as long as the loops are
-released before lock. A release that waits for lock would free the buffer's sizing from that.
+What attempts 5 and 5b show is that the buffers' centres follow their slicer's mirrors, and that
+any change of the buffer's delay moves the loops' release transient, which the overshoot rows
+read while the loops are released before lock. Attempt 6 tries a release after lock as well.
 
+### Attempt 6: slicer mirrors at four times the width, and a later release
+
+The issue that took over this fault asked for a third attempt at the buffers' centres. It allowed
+the loops' release to wait until the ring has locked, where the new sizing moved the release
+transient, and it asked that every met row stay met, loop_overshoot at tt, ss_cold and ff_cold
+and lock_en among them. All runs below are outside CI, on development trees, and none of them is
+committed.
+
+**Sizing.** XP1, XP2 and XP4 32/0.15, XP3 64/0.15, XN1 8/0.15, XN2 16/0.15, XI1 2/0.15 and XI2
+4/0.15: four times the widths, so each sigma Vt halves (kit slopes 5.9 mV um PMOS, 3.4 mV um
+NMOS). The tail XT4 carries four times the current, which keeps the current density and the
+mirrors' headroom at ss_cold. The slicer pair XQ1, XQ2 stays at 6/0.15 so that the first stage
+sees its old load, since in attempt 5 a doubled pair raised the trim gain. With XT4 at 144/2 the
+buffer draws 854 uA against 305 uA at tt on its own bench, and it is about 40 ps faster (rise 289
+against 329 ps, fall 304 against 345 ps; `signoff sim signoff/sultrio.toml pbuf`). The transmitter
+takes 77.4 mW against 75.4 mW at tt.
+
+| Figure, XT4 at 144/2 | before | attempt 6 |
+|---|---|---|
+| phases bench, 16 samples: buffer part of B's, C's centre, mean and sigma (ps) | 5.2, 9.3; 2.0, 6.9 | 1.1, 3.7; 1.3, 3.3 |
+| phases bench, 16 samples: B's, C's centre at the core, mean and sigma (ps) | -0.9, 8.0; 1.9, 7.4 | -4.4, 3.9; 0.7, 3.9 |
+| pbuf bench, 8 samples: sigma of the buffer's centre (ps) | 4.09 | 1.65 |
+| tx, 32 samples: centre of B, C at the core, mean and sigma (ps) | -5.7, 9.9; -0.1, 8.0 | -5.4, 5.3; -0.2, 4.3 |
+| tx, 32 samples: worst spur_fi (dBc), samples above -30 | -26.86 (20), 2 | -31.91 (20), 0 |
+| tx, 32 samples: worst spur_2fi (dBc) | -34.39 (13) | -34.99 (13) |
+| tx, 32 samples: least loop headroom (mV) | 183 | 217 |
+
+The runs were `signoff sim signoff/sultrio.toml phases --corner tt --samples 16` and `... tx
+--corner tt --samples 32`. The next worst fi samples are -32.60 (23) and -32.84 dBc (30), and
+samples 24 and 10 moved from -29.82 and -30.00 to -39.22 and -38.10 dBc. Sample 20 still leads,
+because B's centre there sits at -16.9 ps and most of that is the mean. The buffers' own +5.2 ps
+on B fell to +1.1 ps, so the ring's lag of B (-6.3 ps, the second pairs that B's nodes lack) now
+shows at the core. So the sizing does what it was meant to do for the spur.
+
+**What it did to the met rows.** Each variant was run with no mismatch at the four corners with
+REFCLK at 45%, 50% and 55% (`signoff sim signoff/sultrio.toml tx --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0`) and, from the second variant on, through the lock_en bench at the four corners. The
+loops were released at the sixteenth edge of A unless a row says otherwise.
+
+| Variant | loop_overshoot at 50%: tt, ss_hot, ss_cold, ff_cold (%) | worst at 45% or 55% (%) | other rows |
+|---|---|---|---|
+| before (CI run at 91088f5) | 9.6, 115.9, 11.6, 16.1 | 33.1 (ss_hot) | lock_en 1.644 deg (CI run at e713025) |
+| XT4 144/2 | 10.4, 34.1, 11.5, 19.2 | 52.8 (ff_cold, 55%) | lock_en 26.39 deg at ss_hot and 310 MHz, 2 of 8 runs above 10 deg |
+| XT4 72/1 | 9.9, 37.9, 11.6, 95.3 | 75.5 (ss_hot, 45%) | lock_en 1.791 deg |
+| XT4 90/1 | 13.6, 35.5, 11.9, 21.6 | 79.9 (ff_cold, 45%) | lock_en 2.592 deg |
+| XT4 144/2, release at the 32nd edge | 33.4, 77.1, 18.3, 31.8 | 69.6 (ss_hot, 55%) | spur_2fi_refclk_duty -28.97 dBc at ss_cold, 55% |
+| XT4 90/1, release at the 24th edge | 17.3, 41.6, 13.0, 59.8 | 41.9 (ff_cold, 45%) | spur_2fi_refclk_duty -30.54 dBc at ss_cold, 55% |
+
+- **XT4 at 144/2** has four times the first tail's gate area on vbn, about 4.5 pF more for three
+  buffers. vbn reaches VCTRL through the poly resistor, so after EN the tails' bias settles more
+  slowly, and lock_en broke. The lock_en figure comes from `signoff run signoff/sultrio.toml` on
+  that tree. Every other row that it ran held, apart from the flow rows, which could not run
+  there because that tree's flow had not been built.
+- **XT4 at 72/1** has the first tail's gate area at the ring's tail length. It keeps lock_en, but
+  it carries about a fifth less current than 144/2 (the buffer draws 713 against 854 uA at tt)
+  and is 20 ps slower. loop_overshoot at ff_cold rose to 95.3%: loop A's trim ends 0.2 mV from
+  where it was held and moves 19 mV past that on the way.
+- **XT4 at 90/1** matches 144/2's delays within 2 ps at tt, ss_hot and ff_cold on the pbuf bench,
+  and keeps lock_en. loop_overshoot at ff_cold is 21.6%: loop B's trim ends 0.2 mV from where it
+  was held and moves 4.3 mV past that. The wider draw was not run on it.
+- **A release at the 32nd edge** (a sixth flop in sultrio_valid, release at 112 to 117 ns) comes
+  after lock at every corner: the carrier moves 2.3 to 4.2 deg after the release, against 26 to
+  49 deg at the sixteenth edge. But in the trims' waveforms each trim first moves 5 to 20 mV the
+  wrong way, because the filter was held at ref and must charge to the phase's level (duty-loop
+  note). The loops then need more than 180 ns, so at 300 ns the value that the overshoot is read
+  against is not a settled one, and at ss_cold, 55%, 2fi rose above -30 dBc.
+- **A release at the 24th edge** (the counter's fourth and fifth flops into a NAND, release at 85 to
+  91 ns) lies between the two, and it is worse than the sixteenth edge at every corner.
+
+**Why none holds ff_cold.** At ff_cold the loops' settled trims lie within a few mV of their held
+value, so the step is below the 20 mV floor. The row then fails any excursion past the final value
+above 4 mV, which is about 2 ps of high time. Released at the sixteenth edge, the loops integrate
+the ring's lock transient (the carrier still moves about 30 deg after the release at ff_cold), and
+a 2 ps excursion is well inside what that transient can leave. Each change of the buffer's delay
+reshapes the transient: 16.1% before, and 19.2 to 95.3% with the three tails above. A later release
+trades the lock transient for the hold's restart and for less time to settle in the 300 ns run.
+The row would come free with a filter that follows the phase through the hold and loops that
+settle well inside the run. Those are changes to the duty loops, which this issue leaves out.
+
+**Outcome.** Attempt 6 is left out: no variant keeps loop_overshoot at ff_cold and lock_en met
+together. The circuits stay as they were, and spur_fi_samples32 stays in the pending list at
+-26.86 dBc. Three attempts stand behind it: 5, 5b and 6. The best figure on the 32-sample draw is
+-31.91 dBc, from attempt 6 with XT4 at 144/2, which broke lock_en.
