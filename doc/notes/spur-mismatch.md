@@ -379,8 +379,8 @@ read while the loops are released before lock. Attempt 6 tries a release after l
 The issue that took over this fault asked for a third attempt at the buffers' centres. It allowed
 the loops' release to wait until the ring has locked, where the new sizing moved the release
 transient, and it asked that every met row stay met, loop_overshoot at tt, ss_cold and ff_cold
-and lock_en among them. All runs below are outside CI, on development trees, and none of them is
-committed.
+and lock_en among them. All runs below are outside CI, on development trees made from commit
+5fd7bf3 with only the change that each names, and none of them is committed.
 
 **Sizing.** XP1, XP2 and XP4 32/0.15, XP3 64/0.15, XN1 8/0.15, XN2 16/0.15, XI1 2/0.15 and XI2
 4/0.15: four times the widths, so each sigma Vt halves (kit slopes 5.9 mV um PMOS, 3.4 mV um
@@ -402,7 +402,8 @@ takes 77.4 mW against 75.4 mW at tt.
 | tx, 32 samples: least loop headroom (mV) | 183 | 217 |
 
 The runs were `signoff sim signoff/sultrio.toml phases --corner tt --samples 16` and `... tx
---corner tt --samples 32`. The next worst fi samples are -32.60 (23) and -32.84 dBc (30), and
+--corner tt --samples 32`; the "before" column comes from the same benches in the sections above
+(the phases figures were run again on 5fd7bf3 and gave the same values). The next worst fi samples are -32.60 (23) and -32.84 dBc (30), and
 samples 24 and 10 moved from -29.82 and -30.00 to -39.22 and -38.10 dBc. Sample 20 still leads,
 because B's centre there sits at -16.9 ps and most of that is the mean. The buffers' own +5.2 ps
 on B fell to +1.1 ps, so the ring's lag of B (-6.3 ps, the second pairs that B's nodes lack) now
@@ -425,8 +426,8 @@ loops were released at the sixteenth edge of A unless a row says otherwise.
 - **XT4 at 144/2** has four times the first tail's gate area on vbn, about 4.5 pF more for three
   buffers. vbn reaches VCTRL through the poly resistor, so after EN the tails' bias settles more
   slowly, and lock_en broke. The lock_en figure comes from `signoff run signoff/sultrio.toml` on
-  that tree. Every other row that it ran held, apart from the flow rows, which could not run
-  there because that tree's flow had not been built.
+  that tree. Every other row that is met today stayed met in that run. The flow rows are the
+  exception: they could not run there, because that tree's flow had not been built.
 - **XT4 at 72/1** has the first tail's gate area at the ring's tail length. It keeps lock_en, but
   it carries about a fifth less current than 144/2 (the buffer draws 713 against 854 uA at tt)
   and is 20 ps slower. loop_overshoot at ff_cold rose to 95.3%: loop A's trim ends 0.2 mV from
@@ -441,7 +442,8 @@ loops were released at the sixteenth edge of A unless a row says otherwise.
   note). The loops then need more than 180 ns, so at 300 ns the value that the overshoot is read
   against is not a settled one, and at ss_cold, 55%, 2fi rose above -30 dBc.
 - **A release at the 24th edge** (the counter's fourth and fifth flops into a NAND, release at 85 to
-  91 ns) lies between the two, and it is worse than the sixteenth edge at every corner.
+  91 ns) lies between the two. At 50% it reads worse at every corner than the sixteenth edge with
+  the same tail.
 
 **Why none holds ff_cold.** At ff_cold the loops' settled trims lie within a few mV of their held
 value, so the step is below the 20 mV floor. The row then fails any excursion past the final value
